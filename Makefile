@@ -1,0 +1,35 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+
+# LOGIC
+HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(HD_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(HD_LIB)/spice/sky130_fd_sc_hd.spice
+CELL_VERILOG := $(HD_LIB)/verilog/primitives.v $(HD_LIB)/verilog/sky130_fd_sc_hd.v
+LOGIC_DIR := build/logic
+
+.PHONY: logic logic-test
+
+logic: build/control.spice
+
+$(LOGIC_DIR)/control.json $(LOGIC_DIR)/control.v &: rtl/control.sv
+	mkdir -p $(LOGIC_DIR)
+	yosys -q -l $(LOGIC_DIR)/yosys.log -p "read_slang $<; synth -top control -flatten; \
+		dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
+		stat -liberty $(LIBERTY); write_verilog -noattr $(LOGIC_DIR)/control.v; \
+		write_json $(LOGIC_DIR)/control.json"
+
+build/control.spice: $(LOGIC_DIR)/control.json scripts/write_logic_spice.py
+	$(PYTHON) scripts/write_logic_spice.py --cells $(CELL_SPICE) $< $@
+
+# The bench runs on the RTL and again on the synthesised cells.
+logic-test: rtl/control.sv tests/logic/tb_control.sv $(LOGIC_DIR)/control.v
+	iverilog -g2012 -o $(LOGIC_DIR)/tb_rtl.vvp tests/logic/tb_control.sv rtl/control.sv
+	vvp -n $(LOGIC_DIR)/tb_rtl.vvp | tee $(LOGIC_DIR)/tb_rtl.log
+	grep -qx 'unknown_outputs = 0' $(LOGIC_DIR)/tb_rtl.log
+	grep -qx 'failures = 0' $(LOGIC_DIR)/tb_rtl.log
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(LOGIC_DIR)/tb_gates.vvp \
+		tests/logic/tb_control.sv $(LOGIC_DIR)/control.v $(CELL_VERILOG)
+	vvp -n $(LOGIC_DIR)/tb_gates.vvp | tee $(LOGIC_DIR)/tb_gates.log
+	grep -qx 'unknown_outputs = 0' $(LOGIC_DIR)/tb_gates.log
+	grep -qx 'failures = 0' $(LOGIC_DIR)/tb_gates.log

@@ -1,0 +1,154 @@
+biquad_1 and biquad_2 alone, fitted w0 and Q in both ranges
+Vdd vdd 0 {vdd}
+Vcm cm 0 {vdd/2}
+
+* BIAS LINES
+Ipb pb 0 100n
+Xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Inb vdd nb 100n
+Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Bpc pc 0 v=v(pb)-0.25
+
+* INPUT THROUGH 20 kOhm A SIDE
+Vtune vtune 0 0.2
+Erng rng 0 vdd 0 1
+Erngb rngb 0 vdd 0 0
+Vsp sp cm dc 0 ac 0.5
+Vsn sn cm dc 0 ac -0.5
+
+* BIQUAD 1 INTO THE INPUT OF BIQUAD 2
+R1p sp i1p 20k
+R1n sn i1n 20k
+X1 i1p i1n b1p b1n vtune cm rng rngb pb pc nb vdd 0 biquad_1
+Xload b1p b1n lo lo vtune vbl pb pc vdd 0 gm_cell
+Xload_replica b1p b1n vtune vbl pb pc vdd 0 cm_replica
+Vlo lo 0 {vdd/2}
+
+* BIQUAD 2 INTO THE BUFFER GATES
+R2p sp i2p 20k
+R2n sn i2n 20k
+X2 i2p i2n b2p b2n vtune cm rng rngb pb pc nb vdd 0 biquad_2
+C2p b2p 0 50f
+C2n b2n 0 50f
+
+.control
+set num_threads=1
+save all
+tran 1u 200u
+meas tran raw_supply avg vdd#branch from=150u to=200u
+let supply_ua = -1e6*raw_supply
+echo "supply_ua = $&supply_ua"
+meas tran raw_a1 find v(x1.ap) at=200u
+meas tran raw_an1 find v(x1.an) at=200u
+meas tran raw_b1 find v(b1p) at=200u
+meas tran raw_bn1 find v(b1n) at=200u
+meas tran raw_a2 find v(x2.ap) at=200u
+meas tran raw_an2 find v(x2.an) at=200u
+meas tran raw_b2 find v(b2p) at=200u
+meas tran raw_bn2 find v(b2n) at=200u
+meas tran raw_cm find v(cm) at=200u
+let cm_a1_mv = 1000*((raw_a1+raw_an1)/2 - raw_cm)
+let cm_b1_mv = 1000*((raw_b1+raw_bn1)/2 - raw_cm)
+let cm_a2_mv = 1000*((raw_a2+raw_an2)/2 - raw_cm)
+let cm_b2_mv = 1000*((raw_b2+raw_bn2)/2 - raw_cm)
+echo "cm_error_a1_mv = $&cm_a1_mv"
+echo "cm_error_b1_mv = $&cm_b1_mv"
+echo "cm_error_a2_mv = $&cm_a2_mv"
+echo "cm_error_b2_mv = $&cm_b2_mv"
+
+* RANGE 10k
+ac dec 50 10 1meg
+let h1 = v(b1p)-v(b1n)
+let h2 = v(b2p)-v(b2n)
+let r1 = real(1/h1)
+let i1 = imag(1/h1)
+let r2 = real(1/h2)
+let i2 = imag(1/h2)
+meas ac raw_ra find r1 at=2688.25
+meas ac raw_rb find r1 at=5376.5
+meas ac raw_ia find i1 at=2688.25
+let wa = 2*pi*2688.25
+let wb = 2*pi*5376.5
+let bb = (raw_ra-raw_rb)/(wb*wb-wa*wa)
+let aa = raw_ra + bb*wa*wa
+let w0 = sqrt(aa/bb)
+let bq1_10k_q = aa/(w0*raw_ia/wa)
+let bq1_10k_f0_hz = w0/(2*pi)
+let bq1_10k_f0_err_pct = 100*(bq1_10k_f0_hz/10753-1)
+let bq1_10k_q_err_pct = 100*(bq1_10k_q/0.5573-1)
+let bq1_10k_dc_gain = 1/aa
+echo "bq1_10k_f0_hz = $&bq1_10k_f0_hz"
+echo "bq1_10k_f0_err_pct = $&bq1_10k_f0_err_pct"
+echo "bq1_10k_q = $&bq1_10k_q"
+echo "bq1_10k_q_err_pct = $&bq1_10k_q_err_pct"
+echo "bq1_10k_dc_gain = $&bq1_10k_dc_gain"
+
+meas ac raw_ra find r2 at=3966.25
+meas ac raw_rb find r2 at=7932.5
+meas ac raw_ia find i2 at=3966.25
+let wa = 2*pi*3966.25
+let wb = 2*pi*7932.5
+let bb = (raw_ra-raw_rb)/(wb*wb-wa*wa)
+let aa = raw_ra + bb*wa*wa
+let w0 = sqrt(aa/bb)
+let bq2_10k_q = aa/(w0*raw_ia/wa)
+let bq2_10k_f0_hz = w0/(2*pi)
+let bq2_10k_f0_err_pct = 100*(bq2_10k_f0_hz/15865-1)
+let bq2_10k_q_err_pct = 100*(bq2_10k_q/1.0651-1)
+let bq2_10k_dc_gain = 1/aa
+echo "bq2_10k_f0_hz = $&bq2_10k_f0_hz"
+echo "bq2_10k_f0_err_pct = $&bq2_10k_f0_err_pct"
+echo "bq2_10k_q = $&bq2_10k_q"
+echo "bq2_10k_q_err_pct = $&bq2_10k_q_err_pct"
+echo "bq2_10k_dc_gain = $&bq2_10k_dc_gain"
+
+* RANGE 1k
+alter erng gain=0
+alter erngb gain=1
+ac dec 50 10 1meg
+let h1 = v(b1p)-v(b1n)
+let h2 = v(b2p)-v(b2n)
+let r1 = real(1/h1)
+let i1 = imag(1/h1)
+let r2 = real(1/h2)
+let i2 = imag(1/h2)
+meas ac raw_ra find r1 at=268.825
+meas ac raw_rb find r1 at=537.65
+meas ac raw_ia find i1 at=268.825
+let wa = 2*pi*268.825
+let wb = 2*pi*537.65
+let bb = (raw_ra-raw_rb)/(wb*wb-wa*wa)
+let aa = raw_ra + bb*wa*wa
+let w0 = sqrt(aa/bb)
+let bq1_1k_q = aa/(w0*raw_ia/wa)
+let bq1_1k_f0_hz = w0/(2*pi)
+let bq1_1k_f0_err_pct = 100*(bq1_1k_f0_hz/1075.3-1)
+let bq1_1k_q_err_pct = 100*(bq1_1k_q/0.5573-1)
+let bq1_1k_dc_gain = 1/aa
+echo "bq1_1k_f0_hz = $&bq1_1k_f0_hz"
+echo "bq1_1k_f0_err_pct = $&bq1_1k_f0_err_pct"
+echo "bq1_1k_q = $&bq1_1k_q"
+echo "bq1_1k_q_err_pct = $&bq1_1k_q_err_pct"
+echo "bq1_1k_dc_gain = $&bq1_1k_dc_gain"
+
+meas ac raw_ra find r2 at=396.625
+meas ac raw_rb find r2 at=793.25
+meas ac raw_ia find i2 at=396.625
+let wa = 2*pi*396.625
+let wb = 2*pi*793.25
+let bb = (raw_ra-raw_rb)/(wb*wb-wa*wa)
+let aa = raw_ra + bb*wa*wa
+let w0 = sqrt(aa/bb)
+let bq2_1k_q = aa/(w0*raw_ia/wa)
+let bq2_1k_f0_hz = w0/(2*pi)
+let bq2_1k_f0_err_pct = 100*(bq2_1k_f0_hz/1586.5-1)
+let bq2_1k_q_err_pct = 100*(bq2_1k_q/1.0651-1)
+let bq2_1k_dc_gain = 1/aa
+echo "bq2_1k_f0_hz = $&bq2_1k_f0_hz"
+echo "bq2_1k_f0_err_pct = $&bq2_1k_f0_err_pct"
+echo "bq2_1k_q = $&bq2_1k_q"
+echo "bq2_1k_q_err_pct = $&bq2_1k_q_err_pct"
+echo "bq2_1k_dc_gain = $&bq2_1k_dc_gain"
+
+.endc
+.end

@@ -1,0 +1,72 @@
+tune loop offset at lock, 10 kHz range
+.param fref=10k tper={1/fref} rngv={vdd}
+
+* SUPPLIES AND BENCH BIAS
+Vdd vdd 0 {vdd}
+Vbias vbias 0 {vdd}
+Vcm_src vcm_src 0 {vdd/2}
+Rcm vcm_src vcm 1Meg
+Ccm vcm 0 4p
+Inb vbias nb 100n
+Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Ipb pb 0 100n
+Xpb pb pb vbias vbias sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Bpc pc 0 v=v(pb)-0.25
+
+* REFERENCE THROUGH THE SOURCE IMPEDANCE
+Vref ref_src 0 dc 0.9 sin(0.9 0.1 {fref})
+Rref ref_src ref 10k
+
+* SEQUENCER: RESET 5 CYCLES, FAST 12, THEN TRACKING
+Vreset reset 0 pwl(0 {vdd} {5*tper} {vdd} {5*tper+20n} 0)
+Vfast fast 0 pwl(0 0 {5*tper} 0 {5*tper+20n} {vdd} {17*tper} {vdd} {17*tper+20n} 0)
+Vrng rng 0 {rngv}
+Vrng_b rng_b 0 {vdd-rngv}
+
+* VTUNE LOAD: 22 AMPLIFIER INPUTS AND WIRE
+Cload vtune 0 3p
+Cwire vtune 0 20f
+
+Xdut ref vtune vcm rng rng_b reset fast refclk pb pc nb vdd 0 tune
+
+
+.control
+set num_threads=1
+save v(vtune) v(xdut.sense_p) v(xdut.sense_n) v(xdut.sense_ref) v(xdut.hold_p) v(xdut.hold_n) v(xdut.hold_ref)
+let ncyc = 60
+let period = 1e-4
+tran 0.5u 6m
+
+* amplitudes at the three detector inputs over the last 10 cycles
+let t_c = (ncyc-10)*period
+let t_b = ncyc*period
+let w = 2*pi/period
+let pn = (v(xdut.sense_p)-v(xdut.sense_n))/2
+let pn_s = pn*sin(w*time)
+let pn_c = pn*cos(w*time)
+let rf_s = v(xdut.sense_ref)*sin(w*time)
+let rf_c = v(xdut.sense_ref)*cos(w*time)
+meas tran pns integ pn_s from=$&t_c to=$&t_b
+meas tran pnc integ pn_c from=$&t_c to=$&t_b
+meas tran rfs integ rf_s from=$&t_c to=$&t_b
+meas tran rfc integ rf_c from=$&t_c to=$&t_b
+let a_rep = 2*sqrt(pns^2 + pnc^2)/(t_b - t_c)*1000
+let a_ref = 2*sqrt(rfs^2 + rfc^2)/(t_b - t_c)*1000
+
+* the integrator input that holds VTUNE still is its own offset
+let t_a = (ncyc-5)*period
+meas tran h_ref avg v(xdut.hold_ref) from=$&t_a to=$&t_b
+meas tran h_p avg v(xdut.hold_p) from=$&t_a to=$&t_b
+meas tran h_n avg v(xdut.hold_n) from=$&t_a to=$&t_b
+meas tran vt avg v(vtune) from=$&t_a to=$&t_b
+let ota_mv = (h_ref - (h_p + h_n)/2)*1000
+let offset = a_ref - a_rep
+let lock_error = 100*offset/a_ref
+
+echo "vtune = $&vt"
+echo "detector_amp_mv = $&a_ref"
+echo "offset_mv = $&offset"
+echo "integrator_offset_mv = $&ota_mv"
+echo "lock_error_pct = $&lock_error"
+.endc
+.end

@@ -1,0 +1,28 @@
+Tarlin supply ramp with EN tied high, 10 kHz range
+Vdd vdd 0 pwl(0 0 100u {vdd})
+Ibias 0 ibias 100n
+Vref refsource 0 dc 0.9 sin(0.9 0.1 10k)
+Rref refsource ref 10k
+Ren vdd en 1k
+Rrange vdd range 1k
+Vinp inp 0 0.9
+Vinn inn 0 0.9
+Rinp inp inpad 20k
+Rinn inn inpad_n 20k
+
+Xdut inpad inpad_n outp outn ref ibias range en ready vdd 0 tarlin
+Cloadp outp 0 2p
+Cloadn outn 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.vtune) v(xdut.vcm) v(xdut.xfilter.xbiquad1.ap) v(xdut.xfilter.xbiquad1.an) v(xdut.xfilter.b1p) v(xdut.xfilter.b1n)
++ v(xdut.xfilter.xbiquad2.ap) v(xdut.xfilter.xbiquad2.an) v(xdut.xfilter.b2p) v(xdut.xfilter.b2n)
++ v(xdut.xtune.outp) v(xdut.xtune.outn)
+tran 0.5u 9.7m 0 0.5u
+wrdata startup_tran.txt v(xdut.vtune) v(xdut.vcm) v(xdut.xfilter.xbiquad1.ap) v(xdut.xfilter.xbiquad1.an)
++ v(xdut.xfilter.b1p) v(xdut.xfilter.b1n) v(xdut.xfilter.xbiquad2.ap) v(xdut.xfilter.xbiquad2.an)
++ v(xdut.xfilter.b2p) v(xdut.xfilter.b2n) v(xdut.xtune.outp) v(xdut.xtune.outn)
+.endc
+.end

@@ -1,0 +1,28 @@
+Tarlin whole filter, 400 mVpp differential at 2 kHz, 10 kHz range, tuning live
+Vdd vdd 0 {vdd}
+Ibias 0 ibias 100n
+Vref refsource 0 dc 0.9 sin(0.9 0.1 10k)
+Rref refsource ref 10k
+Ven ensource 0 pwl(0 0 20u 0 20.1u {vdd})
+Ren ensource en 1k
+Vrange rangesource 0 {vdd}
+Rrange rangesource range 1k
+
+* FULL SCALE, 100 mV PER SIDE
+Vsignalp sourcep 0 dc 0.9 sin(0.9 0.1 2k)
+Vsignaln sourcen 0 dc 0.9 sin(0.9 -0.1 2k)
+Rinp sourcep inp 20k
+Rinn sourcen inn 20k
+
+Xdut inp inn outp outn ref ibias range en ready vdd 0 tarlin
+Cloadp outp 0 2p
+Cloadn outn 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(xdut.vtune)
+tran 0.5u 6.02m 0 0.5u
+wrdata thd_tran.txt v(outp) v(outn) v(xdut.vtune)
+.endc
+.end

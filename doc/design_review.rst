@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was reviewed twice before design by readers who had only the
+specification and the plan. Each finding below gives the failing case that
+was worked by hand, its severity, the fix carried into the circuit, and the
+bench or run that covers it now. A figure quoted here names its run. All runs
+so far are on the schematic at the typical corner unless the entry says
+otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The replica integrator had no common-mode control. Half of its input
+       current is common mode, so a 2% CMFF error becomes a 15 to 21 times
+       larger amplitude error at the detectors, and the outputs rail at DC.
+     - serious
+     - The replica output has a full ``cm_control`` (CMFF from a half-width
+       replica of its inputs plus a degenerated CMFB against VCM). The two
+       output detectors are averaged in the error integrator.
+     - ``tune_lock`` prints the replica common-mode amplitude at f_ref as a
+       share of the input amplitude (row ``replica_common_mode``).
+   * - R2
+     - A single differential pair cannot make a fully differential follower.
+       A difference amplifier's pairs see 200 mV and give -21 to -34 dB THD.
+     - serious
+     - One NMOS-input five-transistor follower per side, no buffer CMFB.
+     - ``buffer_thd`` (row ``buffer_thd``), and ``thd_10k``.
+   * - R3
+     - A regulation loop gain of 10 at 10 kHz leaves about 10 mrad of lag,
+       which raises Q2 by 3% and the cutoff by 3 to 4% while the replica
+       amplitude does not change.
+     - serious
+     - Regulation loop gain of at least 100 at 10 kHz at every corner and at
+       both ends of VTUNE.
+     - ``loops`` prints the loop gain at 10 kHz and the phase margin of the
+       cell and replica loops. ``gm_ac`` prints the output-current phase at
+       10 and 16 kHz (row ``cell_phase_lag``).
+   * - R4
+     - Half of a 0.5 um M1 is below the 0.42 um lvt minimum, and a half-width
+       pair at VDS = VTUNE carries a whole branch current.
+     - moderate
+     - M1 is two strips of W 1.27 um, and each replica device is one strip.
+       One replica pair feeds each cell group.
+     - Every bench runs within the model bins. ``gm_ac`` prints the branch
+       and replica currents.
+   * - R5
+     - A 7.5 um2 M1 gives about 50 uV/sqrt(Hz) at 1 Hz referred through gm,
+       and 16 of them integrate to about 420 uV.
+     - serious
+     - M1 is 193 um2 at W/L 1/30. Its gate-drain capacitance is cancelled by
+       a MIM from the opposite input to the regulated drain.
+     - ``gm_noise`` prints M1's flicker density at 1 Hz and the share of each
+       device group. ``filter_10k`` prints the filter's noise.
+   * - R6
+     - The power table under-counted 22 amplifiers and the replicas.
+     - serious
+     - Currents are set by repeated unit devices and recounted.
+     - ``power_10k`` and ``power_1k``, and the tail currents printed by
+       ``gm_ac``.
+   * - R7
+     - With EN tied high and no preset, VTUNE starts at 0 V and takes 44 to
+       55 cycles to settle.
+     - serious
+     - A power-on reset in ``bias``. RST_N (power-on reset and EN) resets
+       the sequencer, whose RESET holds VTUNE at the 0.20 V preset.
+     - ``startup`` prints VTUNE at the end of the ramp (row
+       ``startup_preset``) and the settling from the ramp.
+   * - R8
+     - When EN rises at a random REF phase, the detectors hold false peaks
+       and the constant leak needs 35 to 117 cycles to shed them.
+     - serious
+     - RESET shorts C_rep, clamps every coupled node to VCM and holds the
+       detectors for 5 cycles. Every RANGE change repeats it.
+     - ``tune_reset`` starts from +/-0.3 V on the coupled nodes and 200 mV
+       on C_rep. The whole-filter cases (EN at four REF phases, a RANGE
+       change) are the ``review-r8`` make target.
+   * - R9
+     - The sequencer's counter starts in any state at power-up.
+     - serious
+     - Asynchronous reset from RST_N.
+     - ``make logic-test`` (Icarus, reset from time zero) and ``startup``.
+   * - R10
+     - A 16 um2 integrator OTA has about 2.4 mV sigma offset, about 3.1%
+       sigma of cutoff.
+     - serious
+     - Error integrator input pair sized for at most 0.4 mV sigma.
+     - ``tune_offset`` over 10 mismatch samples (row
+       ``integrator_offset``), and the mismatch cutoff rows.
+   * - R11
+     - REF loss leaves READY high and VTUNE at a rail.
+     - moderate
+     - REF-activity detector and VTUNE window, with READY.
+     - Not built yet. Listed in signoff/pending.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Both replica detectors hold CM + A, while the REF detector holds
+       VCM + A, so the tuning loop reads the replica's DC common-mode error
+       as amplitude (3.5 mV of CM error moves the cutoff 4.6%).
+     - serious
+     - OUTP and OUTN are AC-coupled into their detectors, whose inputs are
+       biased from VCM. The REF detector reads the coupled REF through an
+       identical network. The coupling load is part of C_rep.
+     - ``tune_lock`` and the cutoff rows.
+   * - 2
+     - Neutralisation MIMs from input to output cancel between the forward
+       and the crossed feedback cell, leaving each M1's full Cgd lag.
+     - serious
+     - Each MIM runs from the opposite input to M1's regulated drain, which
+       is a virtual ground with no reverse path.
+     - ``gm_ac`` (row ``cell_phase_lag``) and the planted fault
+       ``neutralisation_to_own_input``.
+   * - 3
+     - The input-sensing CMFF replica supplied all three cells of node A,
+       so A moved by twice the input common-mode change.
+     - serious
+     - The input cell is supplied from a replica of its own inputs. The
+       feedback and Q cells share a replica gated at VCM.
+     - ``startup`` prints the common-mode error of the A nodes with the B
+       and replica nodes (row ``startup_common_mode``).
+   * - 4
+     - RESET clamps the coupled REF, which also feeds the comparator that
+       clocks the sequencer, so RESET never ends.
+     - serious
+     - The REF comparator has its own coupling network from the REF pin and
+       is not clamped.
+     - The whole-filter benches, which must pass RESET to tune at all.

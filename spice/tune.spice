@@ -1,0 +1,298 @@
+.subckt tune REF VTUNE VCM RNG RNG_B RESET FAST REFCLK PB PC NB VDD VSS
+
+* LOGIC
+XM1 reset_b RESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
+XM2 reset_b RESET VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+XM3 fast_b FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
+XM4 fast_b FAST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+
+* FIRST PEAK
+* The replica stays shorted until the first REF peak after RESET falls, when its
+* integrated output crosses zero, so that it starts without a step.
+XM5 peak_flow peak_flow VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flow sense diode
+XM6 peak_flow REPLICA_IN peak_track VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tracking follower, long to limit its reset current
+XC1 peak_track VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1 pF tracking capacitor
+XM7 peak_track RESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tracker reset
+* Once the replica runs, the tracker is parked at VDD so that its follower no longer
+* loads REPLICA_IN at every REF peak.
+XM8 peak_track short VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tracker park
+XM9 peak_sense peak_flow VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flow mirror
+XM10 peak_sense leak_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold, a fraction of the tracking current
+XM11 peak_idle peak_sense VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ current-limited inverter
+XM12 peak_idle peak_sense VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ current-limited inverter
+XM13 flow peak_idle VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
+XM14 flow peak_idle VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+* short_b = not (RESET or (short and flow))
+XM15 short_b RESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch gate
+XM16 short_b short latch_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch gate
+XM17 latch_a flow VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch gate
+XM18 latch_b RESET VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch gate
+XM19 short_b short latch_b VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch gate
+XM20 short_b flow latch_b VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch gate
+XM21 short short_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
+XM22 short short_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+* gear_step = not (FAST or short)
+XM23 gear_step FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate
+XM24 gear_step short VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate
+XM25 gear_step_a FAST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate
+XM26 gear_step short gear_step_a VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate
+
+* REF COUPLING
+XC2 REF REPLICA_IN sky130_fd_pr__cap_mim_m3_1 W=57 L=57 $ 6.5 pF coupling
+* The divider keeps the replica swing inside the cell's 100 mV of upper headroom.
+XC3 REPLICA_IN VSS sky130_fd_pr__cap_mim_m3_1 W=55 L=55 $ 6 pF divider
+XM27 replica_bias replica_bias REPLICA_IN REPLICA_IN sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, both halves alike
+XM28 replica_bias replica_bias VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, both halves alike
+XM29 REPLICA_IN RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, low on-resistance for the REF current
+XM30 REPLICA_IN reset_b VCM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, low on-resistance for the REF current
+
+XC4 replica_ref VSS sky130_fd_pr__cap_mim_m3_1 W=77.5 L=77.5 $ 12 pF, matches the input coupling and divider
+XM31 reference_bias reference_bias replica_ref replica_ref sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, both halves alike
+XM32 reference_bias reference_bias VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, both halves alike
+XM33 replica_ref RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, same as the input clamp
+XM34 replica_ref reset_b VCM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, same as the input clamp
+
+* DETECTOR COUPLING
+XC5 OUTP sense_p sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ coupling, same for all three detectors
+XM35 sense_p restore_n sense_p_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM36 sense_p_rn_1 restore_n sense_p_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM37 sense_p_rn_2 restore_n sense_p_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM38 sense_p_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM39 sense_p restore_p sense_p_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM40 sense_p_rp_1 restore_p sense_p_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM41 sense_p_rp_2 restore_p sense_p_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM42 sense_p_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM43 sense_p short VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, minimum size for low injection
+XM44 sense_p short_b VCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, minimum size for low injection
+XC6 OUTN sense_n sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ coupling, same for all three detectors
+XM45 sense_n restore_n sense_n_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM46 sense_n_rn_1 restore_n sense_n_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM47 sense_n_rn_2 restore_n sense_n_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM48 sense_n_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM49 sense_n restore_p sense_n_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM50 sense_n_rp_1 restore_p sense_n_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM51 sense_n_rp_2 restore_p sense_n_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM52 sense_n_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM53 sense_n short VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, minimum size for low injection
+XM54 sense_n short_b VCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, minimum size for low injection
+XC7 REPLICA_IN sense_ref sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ coupling, same for all three detectors
+XM55 sense_ref restore_n sense_ref_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM56 sense_ref_rn_1 restore_n sense_ref_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM57 sense_ref_rn_2 restore_n sense_ref_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM58 sense_ref_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM59 sense_ref restore_p sense_ref_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM60 sense_ref_rp_1 restore_p sense_ref_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM61 sense_ref_rp_2 restore_p sense_ref_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM62 sense_ref_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM63 sense_ref RESET VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, minimum size for low injection
+XM64 sense_ref reset_b VCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, minimum size for low injection
+
+* The sense nodes restore to VCM within about a reference cycle, because slow DC
+* shifts of the replica common mode and of REPLICA_IN with VTUNE would read as amplitude.
+* The restore follows RNG only. Raising it in FAST loads the replica outputs and REPLICA_IN
+* unequally and moves the fast lock point by 4%.
+XM65 range_gate range_gate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ range reference
+XM66 range_gate RNG range_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XM67 range_a NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 nA, 10 kHz
+XM68 range_gate RNG_B range_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XM69 range_c NB range_c_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 nA, 1 kHz
+XM70 range_c_1 NB range_c_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 nA, 1 kHz
+XM71 range_c_2 NB range_c_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 nA, 1 kHz
+XM72 range_c_3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 nA, 1 kHz
+XM73 range_leak range_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restore sink reference
+XM74 range_leak range_leak VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ restore sink diode
+XM75 restore_n range_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restore bias, a tenth of the range current
+XM76 restore_n restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restore bias diode
+XM77 restore_p restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restore bias diode
+XM78 restore_p range_leak VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ restore bias sink, equal to the source so VCM gets no net current
+
+* DETECTORS
+XM79 VDD sense_p hold_p VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ follower, 100 um2 for 0.25 mV offset
+XM80 hold_p leak_gate hold_p_leak_1 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
+XM81 hold_p_leak_1 leak_gate hold_p_leak_2 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
+XM82 hold_p_leak_2 leak_gate hold_p_leak_3 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
+XM83 hold_p_leak_3 leak_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
+XC8 hold_p VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=50 $ hold capacitor
+XM84 hold_p short hold_reset VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold reset, long for low leakage
+XM85 VDD sense_n hold_n VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ follower, 100 um2 for 0.25 mV offset
+XM86 hold_n leak_gate hold_n_leak_1 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
+XM87 hold_n_leak_1 leak_gate hold_n_leak_2 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
+XM88 hold_n_leak_2 leak_gate hold_n_leak_3 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
+XM89 hold_n_leak_3 leak_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
+XC9 hold_n VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=50 $ hold capacitor
+XM90 hold_n short hold_reset VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold reset, long for low leakage
+XM91 VDD sense_ref hold_ref VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ follower, 100 um2 for 0.25 mV offset
+XM92 hold_ref leak_gate hold_ref_leak_1 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
+XM93 hold_ref_leak_1 leak_gate hold_ref_leak_2 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
+XM94 hold_ref_leak_2 leak_gate hold_ref_leak_3 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
+XM95 hold_ref_leak_3 leak_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
+XC10 hold_ref VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=50 $ hold capacitor
+XM96 hold_ref short hold_reset VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold reset, long for low leakage
+XC11 hold_p VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ trim for half an integrator input gate
+XC12 hold_n VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ trim for half an integrator input gate
+XM97 hold_reset short hold_reset_sink VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XM98 hold_reset_sink NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 nA reset sink
+
+* ERROR INTEGRATOR
+XM99 ota_tail_p gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail, one per pair
+XM100 ota_mirror hold_ref ota_tail_p ota_tail_p sky130_fd_pr__pfet_01v8 W=15 L=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ input half, 300 um2 for offset
+XM101 VTUNE hold_p ota_tail_p ota_tail_p sky130_fd_pr__pfet_01v8 W=15 L=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ input half, 300 um2 for offset
+XM102 ota_tail_n gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail, one per pair
+XM103 ota_mirror hold_ref ota_tail_n ota_tail_n sky130_fd_pr__pfet_01v8 W=15 L=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ input half, 300 um2 for offset
+XM104 VTUNE hold_n ota_tail_n ota_tail_n sky130_fd_pr__pfet_01v8 W=15 L=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ input half, 300 um2 for offset
+XM105 ota_mirror ota_mirror ota_mirror_1 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror diode, 800 um2 for offset
+XM106 ota_mirror_1 ota_mirror ota_mirror_2 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror diode, 800 um2 for offset
+XM107 ota_mirror_2 ota_mirror ota_mirror_3 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror diode, 800 um2 for offset
+XM108 ota_mirror_3 ota_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror diode, 800 um2 for offset
+* The output side is 2.5% wider to cancel the systematic offset from its lower drain voltage.
+XM109 VTUNE ota_mirror ota_out_1 VSS sky130_fd_pr__nfet_01v8_lvt W=10.25 L=20 ad=2.9725 as=2.9725 pd=21.08 ps=21.08 $ mirror output, 800 um2 for offset
+XM110 ota_out_1 ota_mirror ota_out_2 VSS sky130_fd_pr__nfet_01v8_lvt W=10.25 L=20 ad=2.9725 as=2.9725 pd=21.08 ps=21.08 $ mirror output, 800 um2 for offset
+XM111 ota_out_2 ota_mirror ota_out_3 VSS sky130_fd_pr__nfet_01v8_lvt W=10.25 L=20 ad=2.9725 as=2.9725 pd=21.08 ps=21.08 $ mirror output, 800 um2 for offset
+XM112 ota_out_3 ota_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10.25 L=20 ad=2.9725 as=2.9725 pd=21.08 ps=21.08 $ mirror output, 800 um2 for offset
+XC13 VTUNE VSS sky130_fd_pr__cap_mim_m3_1 W=102 L=102 $ integrating capacitor
+* Leaving FAST drops the mirror and tail gate voltages, and their charge would pull
+* VTUNE down by about 15 mV. The rising fast_b returns the same charge.
+XC14 fast_b VTUNE sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ gear step compensation, 0.2 pF
+
+* GEAR BIAS
+XM113 gear_gate gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gear reference
+XM114 gear_gate RNG gear_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XM115 gear_a NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 nA, 10 kHz tracking
+XM116 gear_gate RNG gear_b1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XM117 gear_b1 FAST gear_b2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XM118 gear_b2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 nA more, 10 kHz fast
+XM119 gear_gate RNG_B gear_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XM120 gear_c NB gear_c_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 nA, 1 kHz tracking
+XM121 gear_c_1 NB gear_c_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 nA, 1 kHz tracking
+XM122 gear_c_2 NB gear_c_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 nA, 1 kHz tracking
+XM123 gear_c_3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 nA, 1 kHz tracking
+XM124 gear_gate RNG_B gear_d1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XM125 gear_d1 FAST gear_d2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XM126 gear_d2 NB gear_d_1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=20 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 6 nA more, 1 kHz fast
+XM127 gear_d_1 NB gear_d_2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=20 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 6 nA more, 1 kHz fast
+XM128 gear_d_2 NB gear_d_3 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=20 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 6 nA more, 1 kHz fast
+XM129 gear_d_3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=20 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 6 nA more, 1 kHz fast
+XM130 leak_gate gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leak reference, a tenth of the gear current
+XM131 leak_gate leak_gate VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ leak mirror diode
+
+* PRESET
+XM132 preset_source PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 200 nA during reset
+XM133 preset short_b preset_source VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XM134 preset short preset_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
+XM135 preset_1 short preset_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
+XM136 preset_2 short preset_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
+XM137 preset_3 short preset_4 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
+XM138 preset_4 short preset_5 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
+XM139 preset_5 short preset_6 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
+XM140 preset_6 short preset_7 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
+XM141 preset_7 short preset_8 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
+XM142 preset_8 short preset_9 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
+XM143 preset_9 short preset_10 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
+XM144 preset_10 short preset_11 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
+XM145 preset_11 short VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
+XM146 VTUNE short preset VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ preset switch
+
+* REPLICA CAPACITOR
+XC15 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=54.5 L=54.5 $ C_rep unit, floating, 13.5 pF a side with all loads
+* Bank units are 13% larger than the main unit, so that with the fixed parasitics the
+* 1 kHz range holds exactly ten times the 10 kHz capacitance and locks at the same VTUNE.
+XC16 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
+XC17 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
+XC18 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
+XC19 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
+XC20 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
+XC21 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
+XC22 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
+XC23 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
+XC24 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
+XM147 OUTP RNG_B bank_p VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bank switch, under 2 kOhm
+XM148 OUTP RNG bank_p VDD sky130_fd_pr__pfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bank switch, under 2 kOhm
+XM149 OUTN RNG_B bank_n VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bank switch, under 2 kOhm
+XM150 OUTN RNG bank_n VDD sky130_fd_pr__pfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bank switch, under 2 kOhm
+XM151 bank_p RNG VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ idle bank clamp
+XM152 bank_p RNG_B VCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ idle bank clamp
+XM153 bank_n RNG VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ idle bank clamp
+XM154 bank_n RNG_B VCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ idle bank clamp
+XM155 OUTP short OUTN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica short
+XM156 OUTP short_b OUTN VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica short
+XM157 OUTP VDD loss_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM158 loss_1 VDD loss_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM159 loss_2 VDD loss_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM160 loss_3 VDD loss_4 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM161 loss_4 VDD loss_5 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM162 loss_5 VDD loss_6 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM163 loss_6 VDD loss_7 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM164 loss_7 VDD loss_8 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM165 loss_8 VDD loss_9 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM166 loss_9 VDD loss_10 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM167 loss_10 VDD loss_11 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM168 loss_11 VDD loss_12 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM169 loss_12 VDD loss_13 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM170 loss_13 VDD loss_14 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM171 loss_14 VDD loss_15 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM172 loss_15 VDD loss_16 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM173 loss_16 VDD loss_17 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM174 loss_17 VDD loss_18 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM175 loss_18 VDD loss_19 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM176 loss_19 VDD loss_20 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM177 loss_20 VDD loss_21 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM178 loss_21 VDD loss_22 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM179 loss_22 VDD loss_23 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM180 loss_23 VDD loss_24 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM181 loss_24 VDD loss_25 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM182 loss_25 VDD loss_26 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM183 loss_26 VDD loss_27 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM184 loss_27 VDD loss_28 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM185 loss_28 VDD loss_29 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM186 loss_29 VDD loss_30 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM187 loss_30 VDD loss_31 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM188 loss_31 VDD loss_32 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM189 loss_32 VDD loss_33 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM190 loss_33 VDD loss_34 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM191 loss_34 VDD loss_35 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM192 loss_35 VDD loss_36 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM193 loss_36 VDD loss_37 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM194 loss_37 VDD loss_38 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM195 loss_38 VDD loss_39 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM196 loss_39 VDD loss_40 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM197 loss_40 VDD loss_41 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+XM198 loss_41 VDD OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
+
+* REF COMPARATOR
+XC25 REF clock_in sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1 pF
+XM199 clock_bias clock_bias clock_in clock_in sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, both halves alike
+XM200 clock_bias clock_bias VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, both halves alike
+XM201 compare_x1 clock_in compare_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair
+XM202 compare_x2 VCM compare_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair
+XM203 compare_tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 50 nA tail
+XM204 compare_x1 compare_x1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load
+XM205 compare_x2 compare_x2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load
+XM206 compare_x1 compare_x2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.3 L=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ cross-coupled, sets the hysteresis
+XM207 compare_x2 compare_x1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.3 L=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ cross-coupled, sets the hysteresis
+XM208 compare_y compare_x1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output mirror
+XM209 compare_y compare_y VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output mirror
+XM210 compare_z compare_x2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output mirror
+XM211 compare_z compare_y VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output mirror
+XM212 clock_a compare_z VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow first inverter
+XM213 clock_a compare_z VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow first inverter
+XM214 clock_b clock_a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
+XM215 clock_b clock_a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+XM216 REFCLK clock_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
+XM217 REFCLK clock_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+
+* REPLICA INTEGRATOR
+Xreplica REPLICA_IN replica_ref OUTP OUTN VTUNE replica_bp PB PC VDD VSS gm_cell
+Xcommon REPLICA_IN replica_ref OUTP OUTN VCM VTUNE replica_bp PB PC NB VDD VSS cm_control
+
+* WIRING
+Cw_OUTP OUTP VSS 5f $ wire estimate
+Cw_OUTN OUTN VSS 5f $ wire estimate
+Cw_REPLICA_IN REPLICA_IN VSS 5f $ wire estimate
+Cw_replica_ref replica_ref VSS 5f $ wire estimate
+Cw_hold_p hold_p VSS 5f $ wire estimate
+Cw_hold_n hold_n VSS 5f $ wire estimate
+Cw_hold_ref hold_ref VSS 5f $ wire estimate
+Cw_gear_gate gear_gate VSS 5f $ wire estimate
+Cw_leak_gate leak_gate VSS 5f $ wire estimate
+Cw_VTUNE VTUNE VSS 20f $ wire estimate
+.ends tune
