@@ -27,9 +27,30 @@ logic-test: rtl/control.sv tests/logic/tb_control.sv $(LOGIC_DIR)/control.v
 	iverilog -g2012 -o $(LOGIC_DIR)/tb_rtl.vvp tests/logic/tb_control.sv rtl/control.sv
 	vvp -n $(LOGIC_DIR)/tb_rtl.vvp | tee $(LOGIC_DIR)/tb_rtl.log
 	grep -qx 'unknown_outputs = 0' $(LOGIC_DIR)/tb_rtl.log
-	grep -qx 'failures = 0' $(LOGIC_DIR)/tb_rtl.log
+	grep -qx 'sequence_failures = 0' $(LOGIC_DIR)/tb_rtl.log
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(LOGIC_DIR)/tb_gates.vvp \
 		tests/logic/tb_control.sv $(LOGIC_DIR)/control.v $(CELL_VERILOG)
 	vvp -n $(LOGIC_DIR)/tb_gates.vvp | tee $(LOGIC_DIR)/tb_gates.log
 	grep -qx 'unknown_outputs = 0' $(LOGIC_DIR)/tb_gates.log
-	grep -qx 'failures = 0' $(LOGIC_DIR)/tb_gates.log
+	grep -qx 'sequence_failures = 0' $(LOGIC_DIR)/tb_gates.log
+
+# SIGN-OFF
+# The unknown-output count of the gate-level run is the figure the logic_reset row reads.
+.PHONY: logic-reset
+logic-reset: logic-test
+	grep -x 'unknown_outputs = [0-9]*' $(LOGIC_DIR)/tb_gates.log
+
+.PHONY: test run plots clean
+test: logic
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/tarlin.toml
+
+# Main job: the whole filter at the typical corner in both ranges, then the plots.
+run: logic
+	signoff sim signoff/tarlin.toml filter_10k --corner tt --samples 0
+	signoff sim signoff/tarlin.toml filter_1k --corner tt --samples 0
+	$(PYTHON) scripts/plots.py build/signoff/tarlin.sim.filter_10k/spec/filter_10k/tt \
+		build/signoff/tarlin.sim.filter_1k/spec/filter_1k/tt doc/plots
+
+clean:
+	rm -rf build

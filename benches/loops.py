@@ -48,10 +48,11 @@ def run_case(folder, header, cells, probes, circuit, driver, load, tag):
     return voltage["frequency"], gain
 
 
-def report(kind, tag, freq, gain):
+def report(kind, tag, freq, gain, gain_name=None):
     margin = loopgain.phase_margin_deg(freq, gain)
     print(f"{tag}_unity_hz = {loopgain.unity_frequency(freq, gain):.4g}")
-    print(f"{tag}_gain_10k = {abs(np.interp(1e4, freq, gain.real) + 1j * np.interp(1e4, freq, gain.imag)):.4g}")
+    at_10k = abs(np.interp(1e4, freq, gain.real) + 1j * np.interp(1e4, freq, gain.imag))
+    print(f"{gain_name or tag + '_gain_10k'} = {at_10k:.4g}")
     print(f"{kind} = {margin:.2f}")
 
 
@@ -66,6 +67,8 @@ def main():
               + netlist.retarget_instance(blocks["biquad_1"], "biquad_1_probe", "Xcontrol_b", "cm_control_probe",
                                           ["FS", "FS_load"])
               + netlist.retarget_instance(blocks["biquad_2"], "biquad_2_probe", "Xcontrol_b", "cm_control_probe",
+                                          ["FS", "FS_load"])
+              + netlist.retarget_instance(blocks["tune"], "tune_probe", "Xcommon", "cm_control_probe",
                                           ["FS", "FS_load"]))
 
     for vtune in TUNE_ENDS:
@@ -77,7 +80,7 @@ def main():
                           "Xreplica vcm vcm vtune vbp pb pc vdd 0 cm_replica\n"
                           "Ca a 0 10p\nCb b 0 10p\n")
         freq, gain = run_case(folder, header, cells_path, probes, circuit, "gp", "gp_load", f"cell_{label}")
-        report("pm_rgc_deg", f"cell_{label}", freq, gain)
+        report("pm_rgc_deg", f"cell_{label}", freq, gain, "rgc_gain_10k")
 
         # REGULATION LOOP OF A REPLICA
         circuit = BIAS + (f"Vtune vtune 0 {vtune}\n"
@@ -93,6 +96,13 @@ def main():
                               f"Xbiquad vcm vcm bp bn vtune vcm vdd 0 pb pc nb vdd 0 fs fs_load biquad_{section}_probe\n")
             freq, gain = run_case(folder, header, cells_path, probes, circuit, "fs", "fs_load", f"b{section}_{label}")
             report("pm_cm_deg", f"b{section}_{label}", freq, gain)
+
+        # COMMON-MODE LOOP OF THE TUNING REPLICA, VTUNE HELD BY A SOURCE
+        circuit = BIAS + (f"Vtune vtune 0 {vtune}\n"
+                          "Vref refsource 0 0.9\nRref refsource ref 10k\n"
+                          "Xtune ref vtune vcm vdd 0 0 0 refclk pb pc nb vdd 0 fs fs_load tune_probe\n")
+        freq, gain = run_case(folder, header, cells_path, probes, circuit, "fs", "fs_load", f"replica_cm_{label}")
+        report("pm_cm_deg", f"replica_cm_{label}", freq, gain)
 
 
 if __name__ == "__main__":

@@ -22,7 +22,8 @@ Cloadn outn 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xdut.vtune)
-tran 0.5u 6.02m 0 0.5u
+option klu
+tran 2u 4.02m 0 2u
 wrdata thd_tran.txt v(outp) v(outn) v(xdut.vtune)
 .endc
 .end

@@ -29,7 +29,8 @@ First review
        replica of its inputs plus a degenerated CMFB against VCM). The two
        output detectors are averaged in the error integrator.
      - ``tune_lock`` prints the replica common-mode amplitude at f_ref as a
-       share of the input amplitude (row ``replica_common_mode``).
+       share of the input amplitude (row ``replica_common_mode``). It reads
+       14.7% at tt against 0.5%, so the finding is still open.
    * - R2
      - A single differential pair cannot make a fully differential follower.
        A difference amplifier's pairs see 200 mV and give -21 to -34 dB THD.
@@ -82,9 +83,11 @@ First review
      - serious
      - RESET shorts C_rep, clamps every coupled node to VCM and holds the
        detectors for 5 cycles. Every RANGE change repeats it.
-     - ``tune_reset`` starts from +/-0.3 V on the coupled nodes and 200 mV
-       on C_rep. The whole-filter cases (EN at four REF phases, a RANGE
-       change) are the ``review-r8`` make target.
+     - ``benches/blocks/tune_reset.sp`` starts the tune block from +/-0.3 V
+       on the coupled nodes and 200 mV on C_rep and settles in 20 cycles
+       (tune alone, tt, ideal sequencer). The whole-filter cases (EN at four
+       REF phases, a RANGE change) are not run yet and stand in
+       signoff/pending.
    * - R9
      - The sequencer's counter starts in any state at power-up.
      - serious
@@ -146,4 +149,6 @@ Second review
      - serious
      - The REF comparator has its own coupling network from the REF pin and
        is not clamped.
-     - The whole-filter benches, which must pass RESET to tune at all.
+     - Row ``reset_length`` of the ``filter_10k`` bench: RESET must last 4
+       to 6 reference cycles after RST_N is released, which it can only do
+       if REFCLK runs while RESET is asserted.

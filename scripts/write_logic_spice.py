@@ -8,6 +8,7 @@ import re
 import sys
 from pathlib import Path
 
+WIRE_LOAD = "5f"
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
 # RTL port to subcircuit pin, in subcircuit order
@@ -87,6 +88,7 @@ def write_subckt(netlist, cell_pins, top, pin_map):
     names = net_names(module, pin_map)
 
     lines = [f".subckt {top} " + " ".join(pin_map.values()) + " VDD VSS"]
+    signal_nets = []
     cell_count = 0
     for index, (cell_name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
@@ -103,7 +105,10 @@ def write_subckt(netlist, cell_pins, top, pin_map):
             bits = connections[pin]
             if len(bits) != 1:
                 raise NetlistError(f"pin {pin} of {cell_name} is {len(bits)} bits wide")
-            nodes.append(node(bits[0], names))
+            net = node(bits[0], names)
+            nodes.append(net)
+            if net not in ("VDD", "VSS") and net not in signal_nets:
+                signal_nets.append(net)
         extra = set(connections) - set(cell_pins[kind])
         if extra:
             raise NetlistError(f"{cell_name} connects {sorted(extra)}, unknown to {kind}")
@@ -112,6 +117,11 @@ def write_subckt(netlist, cell_pins, top, pin_map):
         cell_count += 1
     if cell_count == 0:
         raise NetlistError(f"module {top} has no cells")
+
+    # The kit cells carry no wiring capacitance. Without it a flop's output can
+    # change within the same time step as the clock and race the next flop.
+    for net in signal_nets:
+        lines.append(f"Cw_{net} {net} VSS {WIRE_LOAD} $ wire estimate")
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n", cell_count
 

@@ -47,8 +47,8 @@ Xvcm_top VCM VCM vct vct sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58
 Xvcm_bot vcb vcb VCM VCM sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the top diode
 Xvcm_gnd vcb ENP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop under 1 mV
 * Equal halves to each rail hold VCM at VDD/2 while the supply ramps.
-Xvcm_dech VDD VCM sky130_fd_pr__cap_mim_m3_1 W=31 L=31 $ 2 pF
-Xvcm_decl VCM VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 $ 2 pF
+Xvcm_dech VDD VCM sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF, holds VCM against the clamp currents
+Xvcm_decl VCM VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF
 Cw_vct vct VSS 5f $ wire estimate
 Cw_vcb vcb VSS 5f $ wire estimate
 Cw_vcm VCM VSS 20f $ wire estimate

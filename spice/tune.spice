@@ -260,10 +260,29 @@ XM198 loss_41 VDD OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=
 
 * REF COMPARATOR
 XC25 REF clock_in sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1 pF
-XM199 clock_bias clock_bias clock_in clock_in sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, both halves alike
-XM200 clock_bias clock_bias VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, both halves alike
+* A restore like the sense nodes', not a pseudo-resistor, so that the comparator input
+* leaves the offset it picks up during the supply ramp within a few cycles.
+XMCKN1 clock_in restore_n clock_in_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+XMCKN2 clock_in_rn_1 restore_n clock_in_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+XMCKN3 clock_in_rn_2 restore_n clock_in_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+XMCKN4 clock_in_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+XMCKP1 clock_in restore_p clock_in_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+XMCKP2 clock_in_rp_1 restore_p clock_in_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+XMCKP3 clock_in_rp_2 restore_p clock_in_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+XMCKP4 clock_in_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+* The comparator reads against a restored copy of VCM, because the REPLICA_IN clamp
+* drives REF current into VCM during RESET and VCM then moves with REF.
+XC26 clock_ref VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1 pF, matches the input coupling
+XMCRN1 clock_ref restore_n clock_ref_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the input
+XMCRN2 clock_ref_rn_1 restore_n clock_ref_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the input
+XMCRN3 clock_ref_rn_2 restore_n clock_ref_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the input
+XMCRN4 clock_ref_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the input
+XMCRP1 clock_ref restore_p clock_ref_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the input
+XMCRP2 clock_ref_rp_1 restore_p clock_ref_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the input
+XMCRP3 clock_ref_rp_2 restore_p clock_ref_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the input
+XMCRP4 clock_ref_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the input
 XM201 compare_x1 clock_in compare_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair
-XM202 compare_x2 VCM compare_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair
+XM202 compare_x2 clock_ref compare_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair
 XM203 compare_tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 50 nA tail
 XM204 compare_x1 compare_x1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load
 XM205 compare_x2 compare_x2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load

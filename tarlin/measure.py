@@ -172,6 +172,19 @@ def thd_db(time, signal, fundamental, start, stop, harmonics=9, points=16384):
     return float(20 * math.log10(math.sqrt(sum(spectrum[b] ** 2 for b in bins[1:])) / spectrum[bins[0]]))
 
 
+def first_crossing(time, signal, level, rising, after=None):
+    """Time at which the signal first crosses level in the given direction."""
+    time = _check_axis(time, "time")
+    signal = np.asarray(signal, dtype=float)
+    start = 0 if after is None else int(np.searchsorted(time, after))
+    above = signal[start:] > level
+    edges = np.where(above[1:] & ~above[:-1])[0] if rising else np.where(~above[1:] & above[:-1])[0]
+    if edges.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+    k = start + edges[0]
+    return float(time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k]))
+
+
 def cycle_averages(time, signal, start, frequency, cycles, points=64):
     averages = []
     for k in range(cycles):

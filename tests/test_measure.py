@@ -229,3 +229,18 @@ def test_noise_band_edges_are_interpolated():
     freq = np.logspace(0, math.log10(25000), 93)
     white = np.full_like(freq, 2e-6)
     assert measure.integrated_noise_uv(freq, white, 1, 20000) == pytest.approx(2 * math.sqrt(19999), rel=1e-6)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_first_crossing_direction(rising):
+    time = np.linspace(0, 1e-3, 10001)
+    signal = 0.9 + 0.9 * np.sin(2 * math.pi * 2000 * time)
+    expected = 0.0 if rising else 0.25e-3
+    found = measure.first_crossing(time, signal, 0.9, rising=rising, after=1e-6)
+    assert found == pytest.approx(expected + (0.5e-3 if rising else 0.0), abs=1e-8)
+
+
+def test_first_crossing_missing_edge_fails():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(time, np.zeros_like(time), 0.9, rising=True)

@@ -107,7 +107,7 @@ module tb_control;
     expect_sequence("reset with range 0", 1'b0);
 
     $display("unknown_outputs = %0d", unknown_outputs);
-    $display("failures = %0d", failures);
+    $display("sequence_failures = %0d", failures);
     if (failures != 0 || unknown_outputs != 0) $fatal(1, "control bench failed");
     $finish;
   end

@@ -1,0 +1,103 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that
+is now in the circuit or the bench. Figures are from the block benches on the
+schematic.
+
+Transconductor and common-mode control
+--------------------------------------
+
+- **No room for a follower level shifter.** A PMOS follower between the
+  regulation amplifier and M2 needed the amplifier output near -0.1 V, because
+  pfet_01v8 needs about 1.0 V of VSG at 50 nA. The amplifier now drives M2's
+  gate directly and the PMOS pair's own VSG does the level shift.
+- **PMOS current does not scale with W near PB.** A W 3 L 4 source gave
+  133 nA instead of 300 nA (narrow-width effect). Every scaled bias current is
+  now made of repeated W 1 L 4 units.
+- **Replica ran 6% low.** A W 1.2 replica against a W 2.4 M1 suffered the same
+  narrow-width effect. M1 is now two W 1.27 strips and each replica device is
+  exactly one strip.
+- **Thin regulation phase margin.** The X pole (M2 against Cgd and the
+  neutralisation MIM) sits near 2 MHz and left 53 degrees. A triode nfet in
+  series with the compensation MIM adds a zero. Its length is capped at L 8,
+  because the resistance doubles at ss_cold.
+- **Amplifier mirror flicker noise** was 71% of the cell's noise. The mirror
+  went from L 6 to L 12 and the compensation MIM grew to recover the margin.
+- **CMFB detector offset of about 5 mV.** Its reference devices see 1.2 V of
+  VDS against 0.4 V on the sense side. A cascoded sense diode gained only
+  1 mV, so it is left as it is.
+
+Filter
+------
+
+- **Bank switches slowed every whole-circuit run.** Nine switched units per
+  node meant 216 switch transistors. Each node now has one transmission gate
+  per side, nine times as wide, in front of the same nine MIM units, which
+  keeps R_on times C.
+
+Tuning loop
+-----------
+
+- **Replica ran to a rail.** The cell's output conductance is only 1.4 nS, so
+  any input offset kept integrating. A 29 MOhm deep-triode chain across the
+  replica outputs gives it a DC gain of about 12.
+- **Loop ran away through pseudo-resistor nodes.** VTUNE steps couple into
+  REPLICA_IN and the replica common mode, and through GOhm pseudo-resistors
+  they reached the detectors as amplitude. The detector inputs now restore to
+  VCM within about a reference cycle through subthreshold devices whose bias
+  currents into VCM cancel.
+- **A split input device averages badly in weak inversion.** It acts as a
+  soft minimum, so detector offsets biased the lock. The error integrator now
+  has two pairs with their own tails.
+- **Release step.** Releasing the shorted replica at a REF zero crossing
+  started it with a full-amplitude step. The short is now held until the first
+  REF peak after RESET.
+- **Integrator systematic offset of 1.6 mV** from the drain-voltage difference
+  between the mirror diode and VTUNE. The mirror is a stack of four lvt
+  devices with the output side 2.5% wider.
+- **VTUNE step of -15 mV leaving FAST** from gate charge of the gear switches.
+  A 0.29 pF cap driven at that edge returns the charge.
+- **1 kHz range locked 10% low,** because the fixed parasitics do not scale
+  with the bank. Bank units are 13% larger than the main unit. About 5%
+  remains and is not explained yet.
+- **REF comparator stuck after power-up.** Its input was biased from VCM
+  through a PMOS pseudo-resistor. VCM rises with the supply while REF is
+  already at 0.9 V, and the offset left behind was larger than the REF
+  amplitude. The comparator input now restores like the detector inputs.
+- **VCM moved with REF during RESET.** The REPLICA_IN clamp drives the REF
+  current (about 40 nA at 10 kHz) into VCM, whose source impedance is several
+  MOhm, so VCM followed REF and the comparator saw no difference. The
+  comparator now reads against its own restored copy of VCM, and VCM carries
+  5 pF to each rail.
+
+Bias and sequencer
+------------------
+
+- **RST_N rose during the supply ramp.** Below the pfet threshold the Schmitt
+  trigger of the power-on reset woke in the wrong state, and the detector's
+  sink hung on the EN-gated NB line. The sink now hangs on IBIAS and 50 fF of
+  MIM from VDD starts the trigger output high.
+- **Supply detector too high.** A pfet and nfet pair tripped near 1.72 V at
+  ss_cold. Six long pfets with their gates at VSS against 20 nA trip at 1.27
+  to 1.36 V over the corners.
+- **Buffer THD of -52.6 dB at ss_cold.** The pair had 60 mV of VDS under a
+  mirror with 1.2 V of VSG. The mirror density was lowered and the pair
+  runs at the real common mode of VDD/2.
+- **Kit flip-flops mis-simulate with coarse time steps.** The sky130_fd_sc_hd
+  cells have no internal capacitance, so a clock edge crossed in one step
+  lets the master and slave race. The sequencer bench samples each clock edge
+  densely. In the whole circuit the comparator's edge is resolved by the
+  simulator's own step control.
+
+Benches
+-------
+
+- **Whole-circuit transient took 14 minutes.** The operating point in
+  power-down needed gmin stepping on the default solver, and the AC copy of the
+  filter doubled the device evaluations during the transient. The transient
+  now runs with KLU on the whole circuit alone, and the AC and noise copy is a
+  second deck in the same run folder.
+- **Loop broken at VBP read as positive feedback.** Breaking the VBP line of a
+  B node also broke the CMFF path that cancels the A-to-B common-mode
+  transfer. The common-mode loops are now broken inside the CMFB mirror.
