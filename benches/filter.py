@@ -16,9 +16,9 @@ from tarlin import measure  # noqa: E402
 from tarlin.prototype import default as default_prototype  # noqa: E402
 
 ENABLE = 20e-6
-CYCLES = 64
-WINDOW_CYCLES = 16
-STEPS_PER_CYCLE = 16
+CYCLES = 48
+WINDOW_CYCLES = 8
+STEPS_PER_CYCLE = 12
 
 TRANSIENT = """* Tarlin whole filter tuned from EN
 .include {header}

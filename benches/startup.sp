@@ -21,7 +21,7 @@ save v(xdut.vtune) v(xdut.vcm) v(xdut.xfilter.xbiquad1.ap) v(xdut.xfilter.xbiqua
 + v(xdut.xfilter.xbiquad2.ap) v(xdut.xfilter.xbiquad2.an) v(xdut.xfilter.b2p) v(xdut.xfilter.b2n)
 + v(xdut.xtune.outp) v(xdut.xtune.outn)
 option klu
-tran 2u 6.5m 0 2u
+tran 2u 5m 0 2u
 wrdata startup_tran.txt v(xdut.vtune) v(xdut.vcm) v(xdut.xfilter.xbiquad1.ap) v(xdut.xfilter.xbiquad1.an)
 + v(xdut.xfilter.b1p) v(xdut.xfilter.b1n) v(xdut.xfilter.xbiquad2.ap) v(xdut.xfilter.xbiquad2.an)
 + v(xdut.xfilter.b2p) v(xdut.xfilter.b2n) v(xdut.xtune.outp) v(xdut.xtune.outn)

@@ -23,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xdut.vtune)
 option klu
-tran 2u 4.02m 0 2u
+tran 2u 3.02m 0 2u
 wrdata thd_tran.txt v(outp) v(outn) v(xdut.vtune)
 .endc
 .end

@@ -84,11 +84,14 @@ Bias and sequencer
 - **Buffer THD of -52.6 dB at ss_cold.** The pair had 60 mV of VDS under a
   mirror with 1.2 V of VSG. The mirror density was lowered and the pair
   runs at the real common mode of VDD/2.
-- **Kit flip-flops mis-simulate with coarse time steps.** The sky130_fd_sc_hd
-  cells have no internal capacitance, so a clock edge crossed in one step
-  lets the master and slave race. The sequencer bench samples each clock edge
-  densely. In the whole circuit the comparator's edge is resolved by the
-  simulator's own step control.
+- **Kit flip-flops mis-simulate with trapezoidal steps.** The sky130_fd_sc_hd
+  cells carry no junction or wiring capacitance, and in the whole circuit the
+  sequencer ended RESET after about half a cycle, then restarted at random.
+  The same netlist alone, clocked by a pulse with 1 ns edges at 2 us steps,
+  counted 11 edges for 5. Gear integration (``method=gear`` in the sign-off
+  configuration) counts correctly, and so does a trapezoidal run with
+  ``trtol=1``, which was slower. The generated netlist also gives every net a
+  5 fF wire estimate.
 
 Benches
 -------
@@ -97,7 +100,9 @@ Benches
   power-down needed gmin stepping on the default solver, and the AC copy of the
   filter doubled the device evaluations during the transient. The transient
   now runs with KLU on the whole circuit alone, and the AC and noise copy is a
-  second deck in the same run folder.
+  second deck in the same run folder. A run still takes far longer than the
+  3 minutes aimed at (see the README), so the whole-circuit benches run 48
+  reference cycles at 12 time steps a cycle at most, not 96.
 - **Loop broken at VBP read as positive feedback.** Breaking the VBP line of a
   B node also broke the CMFF path that cancels the A-to-B common-mode
   transfer. The common-mode loops are now broken inside the CMFB mirror.

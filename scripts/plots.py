@@ -65,7 +65,7 @@ def main():
     for (label, fref), folder in zip(RANGES, folders):
         tran = measure.read_table(folder / "filter_tran.txt", ["time", "v(xdut.vtune)"])
         axis.plot((tran["time"] - ENABLE) * fref, tran["v(xdut.vtune)"], linewidth=0.8, label=f"{label} range")
-    axis.set_xlim(-1, 64)
+    axis.set_xlim(-1, 48)
     axis.set_xlabel("reference cycles from EN")
     axis.set_ylabel("VTUNE (V)")
     axis.set_title(f"Tuning from EN ({note})", fontsize=9)
