@@ -84,14 +84,17 @@ Bias and sequencer
 - **Buffer THD of -52.6 dB at ss_cold.** The pair had 60 mV of VDS under a
   mirror with 1.2 V of VSG. The mirror density was lowered and the pair
   runs at the real common mode of VDD/2.
-- **Kit flip-flops mis-simulate with trapezoidal steps.** The sky130_fd_sc_hd
-  cells carry no junction or wiring capacitance, and in the whole circuit the
-  sequencer ended RESET after about half a cycle, then restarted at random.
-  The same netlist alone, clocked by a pulse with 1 ns edges at 2 us steps,
-  counted 11 edges for 5. Gear integration (``method=gear`` in the sign-off
-  configuration) counts correctly, and so does a trapezoidal run with
-  ``trtol=1``, which was slower. The generated netlist also gives every net a
-  5 fF wire estimate.
+- **Kit flip-flops mis-simulate in the whole circuit (open).** The
+  sky130_fd_sc_hd cells carry no junction or wiring capacitance. In the whole
+  circuit the sequencer ends RESET about half a reference cycle after RST_N
+  is released and then restarts at random, although REFCLK is clean (96
+  periods of 100 us within 1.7%). The same netlist alone, clocked by a pulse
+  with 1 ns edges at 2 us steps, counted 11 edges for 5. Gear integration and a
+  trapezoidal run with ``trtol=1`` both count correctly there, but Gear did
+  not mend the whole circuit (the tt run of ``filter_1k`` still gave
+  ``reset_cycles = 0.62``) and made it about half as fast again, so it is not
+  used. The generated netlist now gives every net a 5 fF wire estimate. The
+  cause inside the whole circuit is not found yet.
 
 Benches
 -------
