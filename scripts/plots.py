@@ -34,7 +34,7 @@ def main():
     args.out.mkdir(parents=True, exist_ok=True)
     prototype = default_prototype()
     folders = (args.ten_k, args.one_k)
-    note = "schematic, tt, signoff sim filter_10k and filter_1k"
+    note = "schematic, tt"
 
     # MAGNITUDE AND GROUP DELAY
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)

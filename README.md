@@ -17,7 +17,45 @@ Every block is hand-written SPICE on the PDK's nfet_01v8, nfet_01v8_lvt, pfet_01
 
 ## Results
 
+This is a first cut. Every block is transistors and the whole circuit runs, but the sequencer mis-counts inside the whole-circuit simulation (see below), so the tuning loop is not yet shown to settle. The table gives each row of the specification with its figure at the typical corner. All figures are from the schematic (no layout exists yet), from one `signoff run signoff/tarlin.toml` of this commit on 8 cores. The mismatch rows take 10 fixed-seed samples at tt. Rows that miss stand in `signoff/pending` with their reasons.
+
 RESULTS_TABLE
+
+The response of the filter copy held at the VTUNE that each tt run ended on, and VTUNE from EN (the downward spikes are the sequencer restarting RESET):
+
+![Differential response against the prototype](doc/plots/response.png)
+
+![VTUNE from EN](doc/plots/tuning.png)
+
+![Output noise, 10 kHz range](doc/plots/noise.png)
+
+Noise and power, from the block benches at tt (`gm_noise`, `buffer_noise`, `gm_ac`, `biquad_ac`, `tune_lock`, `bias_startup`, each run with `signoff sim ... --corner tt`):
+
+| share of the noise of one unit cell, 1 Hz to 20 kHz | % |
+|---|---|
+| regulation amplifiers | 59 |
+| PMOS sources | 20 |
+| M1 thermal | 11 |
+| M1 flicker (5.7 uV/sqrt(Hz) at 1 Hz, input-referred) | 9 |
+
+The buffer alone adds 24 uV rms (differential, 1 Hz to 20 kHz).
+
+| block | supply current at tt (uA) |
+|---|---|
+| two biquads (16 cells, 6 replicas, 2 CMFB detectors) | 18.5 |
+| tune (replica cell and its CM control 2.9) | 3.0 |
+| buffer | 0.8 |
+| bias | 0.24 |
+| control (logic at 10 kHz) | 0.004 |
+
+## Known limits of this cut
+
+- **Sequencer in the whole circuit.** The kit flip-flops carry no internal capacitance, and inside the whole circuit the synthesised sequencer ends RESET early and restarts at random although REFCLK is clean. The same netlist counts correctly on its own. Until this is found, VTUNE is not shown to settle (`settle_10k`, `settle_1k`) and the tone and cutoff figures depend on where VTUNE happens to be.
+- **Noise.** The regulation amplifiers' flicker noise dominates, and the 10 kHz noise is about 210 uV against 150 uV.
+- **Linearity.** The gm_cell output can rise only about 100 mV above VCM at 1.8 V, so the full-scale THD misses badly.
+- **Tuning-loop mismatch.** The replica's common-mode share at f_ref is about 15% against 0.5%, and the lock error spreads by several percent over mismatch samples.
+- **Simulation time.** One whole-circuit transient takes about 12 minutes on one thread, against the 3 minutes aimed at. The whole-circuit benches therefore run 48 reference cycles (not 96) with at most 12 time steps a cycle, and `signoff run` takes over an hour on 8 cores.
+- **Not built yet:** the Verilog-A model, READY's REF and VTUNE monitors, the sequencer's self-checking bench around the model and its OpenROAD flow, the layout of the first biquad, and the remaining planted faults.
 
 ## Pins
 
@@ -30,6 +68,10 @@ RESULTS_TABLE
 | RANGE | 0 selects 1 kHz, 1 selects 10 kHz |
 | EN | 0 powers down, 1 runs and tunes |
 | READY | rises 15 reference cycles into tracking (its REF and VTUNE monitors are not built yet) |
+
+## Tuning
+
+At lock the replica integrator's output amplitude equals its input amplitude, so gm / (w_ref C_rep) = 2 with C_rep per side, and every filter capacitor is a fixed ratio of C_rep. The sequencer asserts RESET for 5 REF cycles after reset or a RANGE change (C_rep shorted, coupled nodes clamped to VCM, VTUNE held at a 0.20 V preset), then FAST for 12 cycles, then tracks. RANGE switches nine more equal capacitor units into every node, so VTUNE is the same in both ranges.
 
 ## Blocks
 
