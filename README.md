@@ -17,9 +17,53 @@ Every block is hand-written SPICE on the PDK's nfet_01v8, nfet_01v8_lvt, pfet_01
 
 ## Results
 
-This is a first cut. Every block is transistors and the whole circuit runs, but the sequencer mis-counts inside the whole-circuit simulation (see below), so the tuning loop is not yet shown to settle. The table gives each row of the specification with its figure at the typical corner. All figures are from the schematic (no layout exists yet), from one `signoff run signoff/tarlin.toml` of this commit on 8 cores. The mismatch rows take 10 fixed-seed samples at tt. Rows that miss stand in `signoff/pending` with their reasons.
+This is a first cut. Every block is transistors and the whole circuit runs, but the sequencer mis-counts inside the whole-circuit simulation (see below), so the tuning loop is not yet shown to settle. The table gives each row of the specification with its figure at the typical corner. All figures are from the schematic (no layout exists yet), from one `signoff run signoff/tarlin.toml` on 8 cores (named below). The mismatch rows take 10 fixed-seed samples at tt. Rows that miss stand in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| row | limit | tt (schematic) | over corners (tt, ss_cold, ff_hot) or samples |
+|---|---|---|---|
+| function_10k_typical | min -2 max 2 dB | 0.0874 | met |
+| function_10k | min -2 max 2 dB | 0.0874 | missed at ff_hot |
+| function_1k_typical | min -2 max 2 dB | 0.11 | met |
+| function_1k | min -2 max 2 dB | 0.11 | missed at ff_hot |
+| cutoff_10k | min -5 max 5 % | 2.44 | met where measured, 1 runs gave no figure |
+| cutoff_1k | min -5 max 5 % | 5.5 | missed at ff_hot, tt |
+| cutoff_10k_mismatch | min -5 max 5 % | -2.19 to 26.8 over 10 samples | missed at tt_sample_1, tt_sample_10, tt_sample_2, tt_sample_4, tt_sample_5, tt_sample_6, tt_sample_8 |
+| cutoff_1k_mismatch | min -5 max 5 % | -51.2 to 19.1 over 9 samples | missed at tt_sample_1, tt_sample_2, tt_sample_4, tt_sample_5, tt_sample_6, tt_sample_7, tt_sample_8 |
+| magnitude_10k | max 0.5 dB | 0.0555 | met |
+| magnitude_1k | max 0.5 dB | 0.058 | met |
+| group_delay_10k | max 5 % | 0.931 | met where measured, 1 runs gave no figure |
+| group_delay_1k | max 5 % | 0.66 | met where measured, 1 runs gave no figure |
+| group_delay_10k_mismatch | max 5 % | 0.529 to 2.79 over 10 samples | met |
+| group_delay_1k_mismatch | max 5 % | 0.733 to 1.84 over 9 samples | met where measured, 1 runs gave no figure |
+| thd_10k | max -40 dB | -32.6 | missed at tt |
+| thd_10k_mismatch | max -40 dB | -49.5 to -3.74 over 10 samples | missed at tt_sample_1, tt_sample_10, tt_sample_2, tt_sample_4, tt_sample_7, tt_sample_8 |
+| noise_10k | max 150 uV | 210 | missed at ff_hot, tt |
+| power_10k | max 50 uW | 43.5 | met |
+| power_1k | max 50 uW | 42.7 | met |
+| settle_10k | max 40 cycles | 48 | missed at ff_hot, tt |
+| settle_1k | max 40 cycles | 48 | missed at ff_hot, tt |
+| phase_margin_regulation | min 55 deg | 58.7, 72.5, 71.3, 72.9 | met |
+| phase_margin_common_mode | min 55 deg | 170, 170, 177, 167, 167, 177 | met |
+| startup_settle | max 40 cycles | not measured | no figure |
+| startup_common_mode | max 20 mV | not measured | no figure |
+| model_cutoff | min -3 max 3 % | not measured | not built yet |
+| logic_bench | max 0 count | not measured | not built yet |
+| logic_reset | max 0 count | 0, 0, 0 | met |
+| flow_violations | max 0 count | not measured | not built yet |
+| flow_setup_slack | min 0 ns | not measured | not built yet |
+| flow_hold_slack | min 0 ns | not measured | not built yet |
+| cmrr_10k | min 40 dB | 243 | stretch, gates nothing |
+| cmrr_1k | min 40 dB | 222 | stretch, gates nothing |
+| dynamic_range_10k | min 62 dB | not measured | stretch, gates nothing |
+| cell_phase_lag | min -1 max 1 mrad | 0.332 | missed at ff_hot, ss_cold |
+| regulation_gain_10k | min 100 | 130, 140 | met |
+| buffer_linearity | max -60 dB | -93.5 | met |
+| replica_common_mode | max 0.5 % | 14.7 | missed at ff_hot, tt |
+| integrator_offset | max 0.4 mV | sigma 0.319 over 10 samples | met |
+| startup_preset | min 0.17 max 0.23 V | not measured | no figure |
+| reset_length | min 4 max 6 cycles | 0.038 | missed at ff_hot, tt |
+
+The run was `signoff run signoff/tarlin.toml` of commit d33478f on a clean clone. The circuits, benches and configuration are unchanged since. "No figure" or "runs gave no figure" at ss_cold means that the whole circuit found no operating point there. The startup rows had not finished when this table was written, and their ss_cold runs have no operating point either.
 
 The response of the filter copy held at the VTUNE that each tt run ended on, and VTUNE from EN (the downward spikes are the sequencer restarting RESET):
 
