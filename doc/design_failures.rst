@@ -109,3 +109,8 @@ Benches
 - **Loop broken at VBP read as positive feedback.** Breaking the VBP line of a
   B node also broke the CMFF path that cancels the A-to-B common-mode
   transfer. The common-mode loops are now broken inside the CMFB mirror.
+- **Repeated time point (open).** One mismatch sample of ``filter_1k`` wrote
+  a transient whose time column repeats a point, and the measurement code
+  refuses a time axis that is not strictly increasing, so that sample gave no
+  figure. The fix is to drop exact repeats before interpolating, with a test
+  that a repeat is accepted and a step backwards is still refused.
