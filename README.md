@@ -44,8 +44,8 @@ This is a first cut. Every block is transistors and the whole circuit runs, but 
 | settle_1k | max 40 cycles | 48 | missed at ff_hot, tt |
 | phase_margin_regulation | min 55 deg | 58.7, 72.5, 71.3, 72.9 | met |
 | phase_margin_common_mode | min 55 deg | 170, 170, 177, 167, 167, 177 | met |
-| startup_settle | max 40 cycles | not measured | no figure |
-| startup_common_mode | max 20 mV | not measured | no figure |
+| startup_settle | max 40 cycles | 46 | missed at tt |
+| startup_common_mode | max 20 mV | 7.21 | met where measured, 2 runs gave no figure |
 | model_cutoff | min -3 max 3 % | not measured | not built yet |
 | logic_bench | max 0 count | not measured | not built yet |
 | logic_reset | max 0 count | 0, 0, 0 | met |
@@ -60,10 +60,10 @@ This is a first cut. Every block is transistors and the whole circuit runs, but 
 | buffer_linearity | max -60 dB | -93.5 | met |
 | replica_common_mode | max 0.5 % | 14.7 | missed at ff_hot, tt |
 | integrator_offset | max 0.4 mV | sigma 0.319 over 10 samples | met |
-| startup_preset | min 0.17 max 0.23 V | not measured | no figure |
+| startup_preset | min 0.17 max 0.23 V | 0.0564 | missed at tt |
 | reset_length | min 4 max 6 cycles | 0.038 | missed at ff_hot, tt |
 
-The run was `signoff run signoff/tarlin.toml` of commit d33478f on a clean clone. The circuits, benches and configuration are unchanged since. "No figure" or "runs gave no figure" at ss_cold means that the whole circuit found no operating point there. The startup rows had not finished when this table was written, and their ss_cold runs have no operating point either.
+The run was `signoff run signoff/tarlin.toml` of commit d33478f on a clean clone. The circuits, benches and configuration are unchanged since. "No figure" or "runs gave no figure" at ss_cold means that the whole circuit found no operating point there. The ss_cold runs of the startup bench have no operating point either, and its ff_hot run had not finished when this table was written.
 
 The response of the filter copy held at the VTUNE that each tt run ended on, and VTUNE from EN (the downward spikes are the sequencer restarting RESET):
 
