@@ -40,6 +40,13 @@ logic-test: rtl/control.sv tests/logic/tb_control.sv $(LOGIC_DIR)/control.v
 logic-reset: logic-test
 	grep -x 'unknown_outputs = [0-9]*' $(LOGIC_DIR)/tb_gates.log
 
+# Figures of the review findings R5 and R6 that have no bound: M1 flicker density,
+# each device group's share of a unit cell's noise, and the amplifier tail currents.
+.PHONY: review-figures
+review-figures:
+	signoff sim signoff/tarlin.toml gm_noise --corner tt --samples 0
+	signoff sim signoff/tarlin.toml gm_ac --corner tt --samples 0
+
 .PHONY: test run plots clean
 test: logic
 	$(PYTHON) -m pytest -q tests

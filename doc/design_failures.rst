@@ -93,8 +93,37 @@ Bias and sequencer
   trapezoidal run with ``trtol=1`` both count correctly there, but Gear did
   not mend the whole circuit (the tt run of ``filter_1k`` still gave
   ``reset_cycles = 0.62``) and made it about half as fast again, so it is not
-  used. The generated netlist now gives every net a 5 fF wire estimate. The
-  cause inside the whole circuit is not found yet.
+  used. The generated netlist now gives every net a 5 fF wire estimate.
+
+  What later runs showed, each at tt on small decks in a scratch folder (not
+  committed):
+
+  * Alone, clocked by ideal pulses, the sequencer counts right under Gear, or
+    under the trapezoidal rule with ``chgtol=1e-16``, only while the clock
+    edges take 1 ns; with 6 ns or slower edges at 2 us steps it mis-counts
+    under every setting tried. The step control does not resolve an edge that
+    the circuit itself makes, so a flip-flop sees its clock jump within one
+    step and its master and slave settle in one solve.
+  * Saved at every step, a counter flip-flop passes through the mid-rail
+    point of its latches in one step and lands in the other state with its
+    clock, reset and supplies still, in the steps where the REF comparator
+    regenerates. The tune block needs 14 to 17 Newton iterations a step at
+    8.3 us steps (2.8 at 0.1 us), against 4 for the sequencer alone.
+  * With the same sequencer clocked by an ideal pulse and the tune block
+    running beside it, it counts right (5 reset cycles, 12 fast). With the
+    tune block's clock it does not, at any maximum step from 8.3 us down to
+    0.1 us, with Gear, ``trtol=1``, ``chgtol=1e-16`` or ``rshunt`` down to
+    1 GOhm.
+  * A two-phase latch version (phases made in the tune block from the
+    comparator and a 20 us delayed copy, so that they never overlap) counts
+    right with ideal phases beside the running tune block, and mis-counts
+    with the tune block's own phases: latches flip with their gate still.
+
+  The cause is therefore numerical coupling from the comparator's clock path
+  into the storage nodes at long steps, not a logic fault (the gate-level
+  Icarus bench passes). It is not mended yet; ``reset_length``,
+  ``settle_10k``, ``settle_1k`` and the function rows at the other corners
+  stay pending on it.
 
 Benches
 -------

@@ -62,13 +62,14 @@ First review
      - M1 is 193 um2 at W/L 1/30. Its gate-drain capacitance is cancelled by
        a MIM from the opposite input to the regulated drain.
      - ``gm_noise`` prints M1's flicker density at 1 Hz and the share of each
-       device group. ``filter_10k`` prints the filter's noise.
+       device group (``make review-figures``). ``filter_10k`` prints the
+       filter's noise.
    * - R6
      - The power table under-counted 22 amplifiers and the replicas.
      - serious
      - Currents are set by repeated unit devices and recounted.
      - ``power_10k`` and ``power_1k``, and the tail currents printed by
-       ``gm_ac``.
+       ``gm_ac`` (``make review-figures``).
    * - R7
      - With EN tied high and no preset, VTUNE starts at 0 V and takes 44 to
        55 cycles to settle.
