@@ -131,7 +131,7 @@ def main():
         step=f"{1 / (fref * STEPS_PER_CYCLE):.6g}", stop=f"{stop:.6g}"))
     tran = measure.read_table(folder / "filter_tran.txt",
                               ["time", "v(xdut.vtune)", "v(outp)", "v(outn)", "v(sourcep)", "v(sourcen)", "i(vdd)",
-                               "v(xdut.rst_n)", "v(xdut.reset)"])
+                               "v(xdut.rst_n)", "v(xdut.reset)"], axis="time")
     time = tran["time"]
     start = stop - WINDOW_CYCLES / fref
     output = tran["v(outp)"] - tran["v(outn)"]

@@ -27,7 +27,7 @@ def main():
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     names = ["time", "v(xdut.vtune)", "v(xdut.vcm)"] + [net for pair in NODES.values() for net in pair]
-    tran = measure.read_table(folder / "startup_tran.txt", names)
+    tran = measure.read_table(folder / "startup_tran.txt", names, axis="time")
     time = tran["time"]
     print(f"vtune_ramp_end_v = {np.interp(RAMP, time, tran['v(xdut.vtune)']):.4f}")
     print(f"settle_cycles = {measure.settle_cycles(time, tran['v(xdut.vtune)'], 0.0, args.fref)}")

@@ -16,7 +16,7 @@ def main():
     parser.add_argument("--periods", type=int, required=True)
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    tran = measure.read_table(folder / "thd_tran.txt", ["time", "v(outp)", "v(outn)", "v(xdut.vtune)"])
+    tran = measure.read_table(folder / "thd_tran.txt", ["time", "v(outp)", "v(outn)", "v(xdut.vtune)"], axis="time")
     stop = tran["time"][-1]
     start = stop - args.periods / args.fundamental
     output = tran["v(outp)"] - tran["v(outn)"]

@@ -119,11 +119,33 @@ Bias and sequencer
     right with ideal phases beside the running tune block, and mis-counts
     with the tune block's own phases: latches flip with their gate still.
 
-  The cause is therefore numerical coupling from the comparator's clock path
-  into the storage nodes at long steps, not a logic fault (the gate-level
-  Icarus bench passes). It is not mended yet; ``reset_length``,
+  * The same latches on phases cut from two delayed copies of the comparator
+    output (13 us and 24 us late, so that no latch opens or closes within
+    10 us of a comparator edge) still flip, and the flips fall on the
+    comparator edges while both phases are low.
+
+  The storage nodes therefore lose their state in the steps where the REF
+  comparator switches, through the simulation rather than through a logic
+  path (the gate-level Icarus bench passes); the mechanism is not pinned
+  down. It is not mended yet; ``reset_length``,
   ``settle_10k``, ``settle_1k`` and the function rows at the other corners
   stay pending on it.
+
+- **No operating point at ss_cold (open, cause found).** Every
+  whole-circuit run and the tune replica case of ``loops`` stop at ss_cold
+  with "timestep too small" and singular-matrix warnings on nodes of the long
+  tune devices. Without the compatibility mode of the sign-off runs, ngspice
+  names the cause: the kit bin of nfet_01v8 and pfet_01v8 that holds W 0.42 um
+  at L 20 um computes a negative PCLM at ss and 0 C (-0.004 and -0.001), which
+  BSIM4 refuses; W 0.5 um at L 20 um passes at every corner. With the 63 such
+  devices of tune and bias at W 0.5 um (19% more current in each), the ss_cold
+  runs of ``filter_10k`` and ``loops`` ran through: function 0.48 dB, cutoff
+  +4.4%, noise 137 uV, phase margins 63 and 167 deg, each from one
+  ``signoff sim`` run. The same change moved where the mis-counting sequencer
+  leaves VTUNE at tt, and ``function_10k_typical`` then read -3.27 dB
+  (cutoff -14%); ``function_1k_typical`` read -0.08 dB. Because the tt
+  function figures depend on where the sequencer happens to stop, the change
+  waits for the sequencer fix and is listed in the open rows.
 
 Benches
 -------
@@ -138,8 +160,9 @@ Benches
 - **Loop broken at VBP read as positive feedback.** Breaking the VBP line of a
   B node also broke the CMFF path that cancels the A-to-B common-mode
   transfer. The common-mode loops are now broken inside the CMFB mirror.
-- **Repeated time point (open).** One mismatch sample of ``filter_1k`` wrote
-  a transient whose time column repeats a point, and the measurement code
-  refuses a time axis that is not strictly increasing, so that sample gave no
-  figure. The fix is to drop exact repeats before interpolating, with a test
-  that a repeat is accepted and a step backwards is still refused.
+- **Repeated time point.** One mismatch sample of ``filter_1k`` wrote a
+  transient whose time column repeats a point at a breakpoint, and the
+  measurement code refused the whole table, so that sample gave no figure.
+  ``read_table`` now takes the time column's name, drops a row that repeats
+  the time before it (keeping the later one) and still refuses a time that
+  runs backwards; two tests hold both.

@@ -14,11 +14,14 @@ class MeasureError(RuntimeError):
 
 # DATA FILES
 
-def read_table(path, names):
+def read_table(path, names, axis=None):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict of float arrays keyed by the header's names. Every name
-    asked for must be present and every value finite."""
+    asked for must be present and every value finite. With axis, the name of
+    a transient's time column, a row whose time equals the row before is
+    dropped in favour of the later one: ngspice can write a time point twice
+    at a breakpoint. A time that runs backwards is still refused."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
@@ -34,6 +37,15 @@ def read_table(path, names):
         raise MeasureError(f"{path}: rows do not match the header {header}")
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: value that is not finite")
+    if axis is not None:
+        if axis.lower() not in header:
+            raise MeasureError(f"{path}: no column {axis} (has {header})")
+        time = rows[:, header.index(axis.lower())]
+        step = np.diff(time)
+        if np.any(step < 0):
+            raise MeasureError(f"{path}: {axis} runs backwards")
+        keep = np.append(step > 0, True)
+        rows = rows[keep]
     table = {}
     for name in names:
         key = name.lower()

@@ -220,6 +220,24 @@ def test_read_table_garbled(tmp_path, text):
         measure.read_table(path, ["time", "v(vtune)"])
 
 
+def test_read_table_drops_a_repeated_time(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" time v(vtune)\n 0 0.2\n 1e-6 0.21\n 1e-6 0.25\n 2e-6 0.22\n")
+    table = measure.read_table(path, ["time", "v(vtune)"], axis="time")
+    assert table["time"] == pytest.approx([0, 1e-6, 2e-6])
+    assert table["v(vtune)"] == pytest.approx([0.2, 0.25, 0.22])
+    # without the axis the repeat is kept, and the time axis check refuses it
+    raw = measure.read_table(path, ["time", "v(vtune)"])
+    assert len(raw["time"]) == 4
+
+
+def test_read_table_refuses_time_running_backwards(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" time v(vtune)\n 0 0.2\n 2e-6 0.21\n 1e-6 0.25\n 3e-6 0.22\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["time", "v(vtune)"], axis="time")
+
+
 def test_read_table_missing(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_table(tmp_path / "absent.txt", ["time"])

@@ -94,7 +94,8 @@ The buffer alone adds 24 uV rms (differential, 1 Hz to 20 kHz).
 
 ## Known limits of this cut
 
-- **Sequencer in the whole circuit.** The kit flip-flops carry no internal capacitance, and inside the whole circuit the synthesised sequencer ends RESET early and restarts at random although REFCLK is clean. The same netlist counts correctly on its own. Until this is found, VTUNE is not shown to settle (`settle_10k`, `settle_1k`) and the tone and cutoff figures depend on where VTUNE happens to be.
+- **Sequencer in the whole circuit.** Inside the whole-circuit simulation the synthesised sequencer loses its state in the time steps where the REF comparator switches, so RESET ends early and restarts at random. The same netlist counts correctly on its own and beside the running tune block when its clock comes from an ideal source; Gear integration, tighter truncation and charge tolerances, shorter steps and a two-phase latch version did not mend it (design failures note). Until it is found, VTUNE is not shown to settle (`settle_10k`, `settle_1k`), and the tone and cutoff figures depend on where the sequencer happens to leave VTUNE: the typical function rows are met in this run, but a change elsewhere in the tune block moved the 10 kHz one to -3.27 dB.
+- **ss_cold.** The kit's nfet_01v8 and pfet_01v8 bin at W 0.42 um, L 20 um has a negative PCLM at ss and 0 C, so the whole circuit has no operating point there. Moving those 63 devices to W 0.5 um let the ss_cold runs of `filter_10k` and `loops` run through (one `signoff sim` each, not in this cut), but it also moves the typical function figures through the sequencer fault above, so it waits for that fix.
 - **Noise.** The regulation amplifiers' flicker noise dominates, and the 10 kHz noise is about 210 uV against 150 uV.
 - **Linearity.** The gm_cell output can rise only about 100 mV above VCM at 1.8 V, so the full-scale THD misses badly.
 - **Tuning-loop mismatch.** The replica's common-mode share at f_ref is about 15% against 0.5%, and the lock error spreads by several percent over mismatch samples.
