@@ -28,13 +28,13 @@ This is a first cut. Every block is transistors and the whole circuit runs, but 
 | cutoff_10k | min -5 max 5 % | 2.44 | met where measured, 1 runs gave no figure |
 | cutoff_1k | min -5 max 5 % | 5.5 | missed at ff_hot, tt |
 | cutoff_10k_mismatch | min -5 max 5 % | -2.19 to 26.8 over 10 samples | missed at tt_sample_1, tt_sample_10, tt_sample_2, tt_sample_4, tt_sample_5, tt_sample_6, tt_sample_8 |
-| cutoff_1k_mismatch | min -5 max 5 % | -51.2 to 19.1 over 9 samples | missed at tt_sample_1, tt_sample_2, tt_sample_4, tt_sample_5, tt_sample_6, tt_sample_7, tt_sample_8 |
+| cutoff_1k_mismatch | min -5 max 5 % | -51.2 to 19.1 over 10 samples | missed at tt_sample_1, tt_sample_10, tt_sample_2, tt_sample_4, tt_sample_5, tt_sample_6, tt_sample_7, tt_sample_8 |
 | magnitude_10k | max 0.5 dB | 0.0555 | met |
 | magnitude_1k | max 0.5 dB | 0.058 | met |
 | group_delay_10k | max 5 % | 0.931 | met where measured, 1 runs gave no figure |
 | group_delay_1k | max 5 % | 0.66 | met where measured, 1 runs gave no figure |
 | group_delay_10k_mismatch | max 5 % | 0.529 to 2.79 over 10 samples | met |
-| group_delay_1k_mismatch | max 5 % | 0.733 to 1.84 over 9 samples | met where measured, 1 runs gave no figure |
+| group_delay_1k_mismatch | max 5 % | 0.733 to 2.02 over 10 samples | met |
 | thd_10k | max -40 dB | -32.6 | missed at tt |
 | thd_10k_mismatch | max -40 dB | -49.5 to -3.74 over 10 samples | missed at tt_sample_1, tt_sample_10, tt_sample_2, tt_sample_4, tt_sample_7, tt_sample_8 |
 | noise_10k | max 150 uV | 210 | missed at ff_hot, tt |
@@ -42,8 +42,8 @@ This is a first cut. Every block is transistors and the whole circuit runs, but 
 | power_1k | max 50 uW | 42.7 | met |
 | settle_10k | max 40 cycles | 48 | missed at ff_hot, tt |
 | settle_1k | max 40 cycles | 48 | missed at ff_hot, tt |
-| phase_margin_regulation | min 55 deg | 58.7, 72.5, 71.3, 72.9 | met |
-| phase_margin_common_mode | min 55 deg | 170, 170, 177, 167, 167, 177 | met |
+| phase_margin_regulation | min 55 deg | 58.7, 72.5, 71.3, 72.9 | met at tt and ff_hot; no figure at ss_cold, where the loops bench stops at the tune replica case |
+| phase_margin_common_mode | min 55 deg | 170, 170, 177, 167, 167, 177 | met at tt and ff_hot; no figure at ss_cold (same) |
 | startup_settle | max 40 cycles | 46 | missed at tt |
 | startup_common_mode | max 20 mV | 7.21 | met where measured, 2 runs gave no figure |
 | model_cutoff | min -3 max 3 % | not measured | not built yet |
@@ -56,14 +56,14 @@ This is a first cut. Every block is transistors and the whole circuit runs, but 
 | cmrr_1k | min 40 dB | 222 | stretch, gates nothing |
 | dynamic_range_10k | min 62 dB | not measured | stretch, gates nothing |
 | cell_phase_lag | min -1 max 1 mrad | 0.332 | missed at ff_hot, ss_cold |
-| regulation_gain_10k | min 100 | 130, 140 | met |
+| regulation_gain_10k | min 100 | 130, 140 | met at tt and ff_hot; no figure at ss_cold (same) |
 | buffer_linearity | max -60 dB | -93.5 | met |
 | replica_common_mode | max 0.5 % | 14.7 | missed at ff_hot, tt |
 | integrator_offset | max 0.4 mV | sigma 0.319 over 10 samples | met |
 | startup_preset | min 0.17 max 0.23 V | 0.0564 | missed at tt |
 | reset_length | min 4 max 6 cycles | 0.038 | missed at ff_hot, tt |
 
-The run was `signoff run signoff/tarlin.toml` of commit d33478f on a clean clone. The circuits, benches and configuration are unchanged since. "No figure" or "runs gave no figure" at ss_cold means that the whole circuit found no operating point there. The ss_cold runs of the startup bench have no operating point either, and its ff_hot run had not finished when this table was written.
+The run was `.ci/run` (which ends in `signoff run signoff/tarlin.toml`) of commit fd7cae8 on a clean clone with an empty HOME; its verdict was SIGNOFF OPEN and it took 76 minutes on 8 cores. "No figure" or "runs gave no figure" at ss_cold means that the circuit found no operating point there (see Known limits). The typical function rows are met, but only because of where the mis-counting sequencer happens to leave VTUNE in this run; they are not yet evidence that the tuning loop works.
 
 The response of the filter copy held at the VTUNE that each tt run ended on, and VTUNE from EN (the downward spikes are the sequencer restarting RESET):
 
@@ -99,7 +99,7 @@ The buffer alone adds 24 uV rms (differential, 1 Hz to 20 kHz).
 - **Noise.** The regulation amplifiers' flicker noise dominates, and the 10 kHz noise is about 210 uV against 150 uV.
 - **Linearity.** The gm_cell output can rise only about 100 mV above VCM at 1.8 V, so the full-scale THD misses badly.
 - **Tuning-loop mismatch.** The replica's common-mode share at f_ref is about 15% against 0.5%, and the lock error spreads by several percent over mismatch samples.
-- **Simulation time.** One whole-circuit transient takes about 12 minutes on one thread, against the 3 minutes aimed at. The whole-circuit benches therefore run 48 reference cycles (not 96) with at most 12 time steps a cycle, and `signoff run` takes over an hour on 8 cores.
+- **Simulation time.** One whole-circuit transient takes about 12 minutes on one thread, against the 3 minutes aimed at. The whole-circuit benches therefore run 48 reference cycles (not 96) with at most 12 time steps a cycle, and the whole `.ci/run` took 76 minutes on 8 cores against the 30 aimed at.
 - **Not built yet:** the Verilog-A model, READY's REF and VTUNE monitors, the sequencer's self-checking bench around the model and its OpenROAD flow, the layout of the first biquad, and the remaining planted faults.
 
 ## Pins
