@@ -229,6 +229,9 @@ def test_read_table_drops_a_repeated_time(tmp_path):
     # without the axis the repeat is kept, and the time axis check refuses it
     raw = measure.read_table(path, ["time", "v(vtune)"])
     assert len(raw["time"]) == 4
+    measure.tone_amplitude(table["time"], table["v(vtune)"], 1e6, 0, 2e-6)
+    with pytest.raises(measure.MeasureError, match="not strictly increasing"):
+        measure.tone_amplitude(raw["time"], raw["v(vtune)"], 1e6, 0, 2e-6)
 
 
 def test_read_table_refuses_time_running_backwards(tmp_path):
