@@ -53,11 +53,14 @@ test: logic
 	signoff run signoff/tarlin.toml
 
 # Main job: the whole filter at the typical corner in both ranges, then the plots.
+# Both ranges run and the plots are written even where a row misses; the exit status comes last.
 run: logic
-	signoff sim signoff/tarlin.toml filter_10k --corner tt --samples 0
-	signoff sim signoff/tarlin.toml filter_1k --corner tt --samples 0
+	status=0; \
+	signoff sim signoff/tarlin.toml filter_10k --corner tt --samples 0 || status=1; \
+	signoff sim signoff/tarlin.toml filter_1k --corner tt --samples 0 || status=1; \
 	$(PYTHON) scripts/plots.py build/signoff/tarlin.sim.filter_10k/spec/filter_10k/tt \
-		build/signoff/tarlin.sim.filter_1k/spec/filter_1k/tt doc/plots
+		build/signoff/tarlin.sim.filter_1k/spec/filter_1k/tt doc/plots || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
