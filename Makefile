@@ -10,7 +10,7 @@ LOGIC_DIR := build/logic
 
 .PHONY: logic logic-test
 
-logic: build/control.spice
+logic: build/control_cells.spice $(LOGIC_DIR)/control_cosim.vvp
 
 $(LOGIC_DIR)/control.json $(LOGIC_DIR)/control.v &: rtl/control.sv
 	mkdir -p $(LOGIC_DIR)
@@ -19,8 +19,14 @@ $(LOGIC_DIR)/control.json $(LOGIC_DIR)/control.v &: rtl/control.sv
 		stat -liberty $(LIBERTY); write_verilog -noattr $(LOGIC_DIR)/control.v; \
 		write_json $(LOGIC_DIR)/control.json"
 
-build/control.spice: $(LOGIC_DIR)/control.json scripts/write_logic_spice.py
-	$(PYTHON) scripts/write_logic_spice.py --cells $(CELL_SPICE) $< $@
+# The sequencer in kit cells, judged alone by the control_tran bench.
+build/control_cells.spice: $(LOGIC_DIR)/control.json scripts/write_logic_spice.py
+	$(PYTHON) scripts/write_logic_spice.py --cells $(CELL_SPICE) --name control_cells $< $@
+
+# The sequencer's RTL for d_cosim in the whole-circuit benches (spice/control_cosim.spice).
+$(LOGIC_DIR)/control_cosim.vvp: rtl/sim/control_cosim.sv rtl/control.sv
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $@ rtl/sim/control_cosim.sv rtl/control.sv
 
 # The bench runs on the RTL and again on the synthesised cells.
 logic-test: rtl/control.sv tests/logic/tb_control.sv $(LOGIC_DIR)/control.v

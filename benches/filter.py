@@ -50,10 +50,10 @@ Cloadn outn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.vtune) v(outp) v(outn) v(sourcep) v(sourcen) i(vdd) v(xdut.rst_n) v(xdut.reset)
+save v(xdut.vtune) v(outp) v(outn) v(sourcep) v(sourcen) i(vdd) v(xdut.rst_n) v(xdut.reset) v(xdut.fast)
 option klu
 tran {step} {stop} 0 {step}
-wrdata filter_tran.txt v(xdut.vtune) v(outp) v(outn) v(sourcep) v(sourcen) i(vdd) v(xdut.rst_n) v(xdut.reset)
+wrdata filter_tran.txt v(xdut.vtune) v(outp) v(outn) v(sourcep) v(sourcen) i(vdd) v(xdut.rst_n) v(xdut.reset) v(xdut.fast)
 .endc
 .end
 """
@@ -99,15 +99,38 @@ setplot previous
 wrdata filter_noise.txt onoise_spectrum"""
 
 
+ROOT = Path(__file__).resolve().parents[1]
+
+# The Icarus shim of d_cosim prints this when ngspice rejects a time point and steps
+# back across a time that the Verilog has already reached. The Verilog state changes
+# only at its clock and reset edges, which the shim still sees in order, so the run
+# goes on right; the bench counts these lines and checks the sequence it produced
+# (reset_cycles and fast_cycles). Any other error line fails the run.
+SHIM_REVERSAL = ("error: time reversal", "icarus shim vpi")
+
+
 def run(folder, name, text):
+    """Runs one deck and returns the count of shim time-reversal lines in its log."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
     with log.open("w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    lines = [line for line in log.read_text().splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or lines:
-        raise measure.MeasureError(f"ngspice failed on {deck}: {lines[:3]} (see {log})")
+    errors = [line for line in log.read_text().splitlines() if line.lower().startswith("error")]
+    reversals = [line for line in errors if all(part in line.lower() for part in SHIM_REVERSAL)]
+    others = [line for line in errors if line not in reversals]
+    if result.returncode != 0 or others:
+        raise measure.MeasureError(f"ngspice failed on {deck}: {others[:3]} (see {log})")
+    return len(reversals)
+
+
+def local_cells(folder, cells):
+    """The cells with the project's root in place of $ROOT, which the sequencer's
+    d_cosim model uses to find its compiled RTL."""
+    text = Path(cells).read_text()
+    local = folder / "cells_local.spice"
+    local.write_text(text.replace("$ROOT", str(ROOT)))
+    return local
 
 
 def main():
@@ -117,7 +140,7 @@ def main():
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
-    cells = os.environ["SIGNOFF_NETLIST"]
+    cells = local_cells(folder, os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     fref = args.fref
     ten_k = fref > 3000
@@ -125,13 +148,13 @@ def main():
 
     # TUNING FROM EN
     stop = ENABLE + CYCLES / fref
-    run(folder, "transient", TRANSIENT.format(
+    reversals = run(folder, "transient", TRANSIENT.format(
         header=header, cells=cells, fref=fref, range_level="{vdd}" if ten_k else "0",
         enable=f"{ENABLE:.6g}", enable_top=f"{ENABLE + 100e-9:.6g}",
         step=f"{1 / (fref * STEPS_PER_CYCLE):.6g}", stop=f"{stop:.6g}"))
     tran = measure.read_table(folder / "filter_tran.txt",
                               ["time", "v(xdut.vtune)", "v(outp)", "v(outn)", "v(sourcep)", "v(sourcen)", "i(vdd)",
-                               "v(xdut.rst_n)", "v(xdut.reset)"], axis="time")
+                               "v(xdut.rst_n)", "v(xdut.reset)", "v(xdut.fast)"], axis="time")
     time = tran["time"]
     start = stop - WINDOW_CYCLES / fref
     output = tran["v(outp)"] - tran["v(outn)"]
@@ -151,6 +174,10 @@ def main():
     released = measure.first_crossing(time, tran["v(xdut.rst_n)"], vdd / 2, rising=True)
     reset_end = measure.first_crossing(time, tran["v(xdut.reset)"], vdd / 2, rising=False, after=released)
     print(f"reset_cycles = {(reset_end - released) * fref:.3f}")
+    fast_start = measure.first_crossing(time, tran["v(xdut.fast)"], vdd / 2, rising=True, after=released)
+    fast_end = measure.first_crossing(time, tran["v(xdut.fast)"], vdd / 2, rising=False, after=fast_start)
+    print(f"fast_cycles = {(fast_end - fast_start) * fref:.3f}")
+    print(f"cosim_reversals = {reversals}")
 
     # FILTER COPY AT THE TUNED VTUNE
     noise = NOISE.format(noise_stop=f"{2.5 * fref:.6g}") if args.noise else ""

@@ -77,7 +77,8 @@ def node(bit, names):
     return names.setdefault(bit, f"n{bit}")
 
 
-def write_subckt(netlist, cell_pins, top, pin_map):
+def write_subckt(netlist, cell_pins, top, pin_map, name=None):
+    name = name or top
     modules = netlist.get("modules", {})
     if top not in modules:
         raise NetlistError(f"module {top} is not in the JSON netlist")
@@ -87,7 +88,7 @@ def write_subckt(netlist, cell_pins, top, pin_map):
         raise NetlistError(f"module {top} lacks ports {sorted(missing)}")
     names = net_names(module, pin_map)
 
-    lines = [f".subckt {top} " + " ".join(pin_map.values()) + " VDD VSS"]
+    lines = [f".subckt {name} " + " ".join(pin_map.values()) + " VDD VSS"]
     signal_nets = []
     cell_count = 0
     for index, (cell_name, cell) in enumerate(sorted(module["cells"].items())):
@@ -122,7 +123,7 @@ def write_subckt(netlist, cell_pins, top, pin_map):
     # change within the same time step as the clock and race the next flop.
     for net in signal_nets:
         lines.append(f"Cw_{net} {net} VSS {WIRE_LOAD} $ wire estimate")
-    lines.append(f".ends {top}")
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n", cell_count
 
 
@@ -133,13 +134,14 @@ def main(argv=None):
     parser.add_argument("netlist", help="Yosys JSON netlist")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--cells", default=default_cells, help="kit cell SPICE library")
-    parser.add_argument("--top", default="control")
+    parser.add_argument("--top", default="control", help="module to write")
+    parser.add_argument("--name", help="name of the subcircuit (default: the module's)")
     args = parser.parse_args(argv)
 
     try:
         netlist = json.loads(Path(args.netlist).read_text())
         cell_pins = read_cell_pins(args.cells)
-        text, cell_count = write_subckt(netlist, cell_pins, args.top, CONTROL_PINS)
+        text, cell_count = write_subckt(netlist, cell_pins, args.top, CONTROL_PINS, args.name)
     except (OSError, ValueError, KeyError, NetlistError) as error:
         print(f"write_logic_spice: {error}", file=sys.stderr)
         return 1

@@ -31,7 +31,7 @@ Rrst rst_src rst_n 1k
 Vrange range_src 0 PWL(0 {vdd} 2050u {vdd} 2050.1u 0)
 Rrange range_src range 1k
 
-Xdut refclk rst_n range rng rng_b reset fast ready vdd 0 control
+Xdut refclk rst_n range rng rng_b reset fast ready vdd 0 control_cells
 Crng rng 0 20f
 Crng_b rng_b 0 20f
 Creset reset 0 20f
