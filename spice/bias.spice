@@ -43,8 +43,8 @@ Cw_nb NB VSS 20f $ wire estimate
 * VCM DIVIDER
 * Each diode has its body on its own source, so the two halves match at any supply.
 Xvcm_on vct ENB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop under 1 mV
-Xvcm_top VCM VCM vct vct sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 11 nA at tt, 86 nA at ff_hot
-Xvcm_bot vcb vcb VCM VCM sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the top diode
+Xvcm_top vcm_div vcm_div vct vct sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 11 nA at tt, 86 nA at ff_hot
+Xvcm_bot vcb vcb vcm_div vcm_div sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the top diode
 Xvcm_gnd vcb ENP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop under 1 mV
 * Equal halves to each rail hold VCM at VDD/2 while the supply ramps.
 Xvcm_dech VDD VCM sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF, holds VCM against the clamp currents
@@ -52,6 +52,21 @@ Xvcm_decl VCM VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF
 Cw_vct vct VSS 5f $ wire estimate
 Cw_vcb vcb VSS 5f $ wire estimate
 Cw_vcm VCM VSS 20f $ wire estimate
+Cw_vcm_div vcm_div VSS 5f $ wire estimate
+
+* VCM BUFFER
+* The divider is several MOhm, and the tune block's DC restores put nA of f_ref current
+* into VCM, which moved the lock point by 5%. The follower holds VCM to 1/gm, 170 kOhm.
+Xvbuf_t1 vbt NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NB unit, four give 0.4 uA
+Xvbuf_t2 vbt NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated NB unit
+Xvbuf_t3 vbt NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated NB unit
+Xvbuf_t4 vbt NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated NB unit
+Xvbuf_a vbm vcm_div vbt VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input, weak inversion for gm
+Xvbuf_b VCM VCM vbt VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower input, matches
+Xvbuf_ma vbm vbm VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
+Xvbuf_mb VCM vbm VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output
+Cw_vbt vbt VSS 5f $ wire estimate
+Cw_vbm vbm VSS 5f $ wire estimate
 
 * SUPPLY DETECTOR
 * The stack conducts 20 nA near 1.3 V at every corner and then beats the NB sink.

@@ -41,14 +41,29 @@ XM26 gear_step short gear_step_a VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.
 XC2 REF REPLICA_IN sky130_fd_pr__cap_mim_m3_1 W=57 L=57 $ 6.5 pF coupling
 * The divider keeps the replica swing inside the cell's 100 mV of upper headroom.
 XC3 REPLICA_IN VSS sky130_fd_pr__cap_mim_m3_1 W=55 L=55 $ 6 pF divider
-XM27 replica_bias replica_bias REPLICA_IN REPLICA_IN sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, both halves alike
-XM28 replica_bias replica_bias VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, both halves alike
+* The clamps release REPLICA_IN at a REFCLK edge, where REF is not at its mean, and the
+* replica turns the step left on its input into 12 times as much output offset. A restore
+* like the sense nodes' takes that step out within a few cycles.
+XMRIN1 REPLICA_IN restore_n replica_in_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+XMRIN2 replica_in_rn_1 restore_n replica_in_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+XMRIN3 replica_in_rn_2 restore_n replica_in_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+XMRIN4 replica_in_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+XMRIP1 REPLICA_IN restore_p replica_in_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+XMRIP2 replica_in_rp_1 restore_p replica_in_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+XMRIP3 replica_in_rp_2 restore_p replica_in_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+XMRIP4 replica_in_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
 XM29 REPLICA_IN RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, low on-resistance for the REF current
 XM30 REPLICA_IN reset_b VCM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, low on-resistance for the REF current
 
 XC4 replica_ref VSS sky130_fd_pr__cap_mim_m3_1 W=77.5 L=77.5 $ 12 pF, matches the input coupling and divider
-XM31 reference_bias reference_bias replica_ref replica_ref sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, both halves alike
-XM32 reference_bias reference_bias VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, both halves alike
+XMRRN1 replica_ref restore_n replica_ref_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the replica input
+XMRRN2 replica_ref_rn_1 restore_n replica_ref_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the replica input
+XMRRN3 replica_ref_rn_2 restore_n replica_ref_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the replica input
+XMRRN4 replica_ref_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the replica input
+XMRRP1 replica_ref restore_p replica_ref_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the replica input
+XMRRP2 replica_ref_rp_1 restore_p replica_ref_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the replica input
+XMRRP3 replica_ref_rp_2 restore_p replica_ref_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the replica input
+XMRRP4 replica_ref_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the replica input
 XM33 replica_ref RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, same as the input clamp
 XM34 replica_ref reset_b VCM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, same as the input clamp
 

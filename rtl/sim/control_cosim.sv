@@ -1,11 +1,4 @@
-// Simulation wrapper of the sequencer for ngspice's d_cosim (Icarus).
-// It is not synthesised. It does three things that the co-simulation needs:
-// - d_cosim starts every output at 0 in the operating point, so the outputs
-//   that reset to 1 (rng, reset) leave here inverted, and the SPICE instance
-//   inverts them back;
-// - the shim writes the inputs as 0 before the Verilog starts, so rst_n low
-//   from time zero makes no negedge; a 1 ns power-up pulse resets the flops;
-// - it gives the module a timescale, which d_cosim needs.
+// Sequencer wrapper for ngspice's d_cosim, not synthesised.
 `timescale 1ns / 1ps
 
 module control_cosim (
@@ -19,14 +12,32 @@ module control_cosim (
   output logic ready
 );
 
-  logic power_up = 1'b1;
   logic rng, reset;
 
-  initial #1 power_up = 1'b0;
+  // POWER-UP RESET
+  // The shim drives every input to 0 before the simulation starts, so rst_n low from
+  // time zero makes no negedge and the flops would stay X until a clock edge came
+  // with rst_n low. The internal reset is held high for 1 ns and then pulled low for
+  // 1 ns, which makes that edge.
+  logic [1:0] power_up = 2'd0;
+  logic rst_n_internal;
+
+  initial begin
+    #1 power_up = 2'd1;
+    #1 power_up = 2'd2;
+  end
+
+  always_comb begin
+    case (power_up)
+      2'd0:    rst_n_internal = 1'b1;
+      2'd1:    rst_n_internal = 1'b0;
+      default: rst_n_internal = rst_n;
+    endcase
+  end
 
   control sequencer (
     .refclk(refclk),
-    .rst_n (rst_n & ~power_up),
+    .rst_n (rst_n_internal),
     .range (range),
     .rng   (rng),
     .rng_b (rng_b),
@@ -35,6 +46,8 @@ module control_cosim (
     .ready (ready)
   );
 
+  // d_cosim starts every output at 0, so the outputs that reset to 1 leave inverted
+  // and the SPICE instance inverts them back.
   assign rng_n   = ~rng;
   assign reset_n = ~reset;
 
