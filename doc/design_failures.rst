@@ -71,6 +71,40 @@ Tuning loop
   comparator now reads against its own restored copy of VCM, and VCM carries
   5 pF to each rail.
 
+- **Whole circuit locked 40 mV of VTUNE low (cutoff -21%).** The REF
+  comparator's input is AC-coupled through 1 pF and restored to VCM with a
+  corner near f_ref, so REFCLK rose about 41 degrees before the REF zero
+  crossing. RESET, and with it the REPLICA_IN clamp, ended at that edge, with
+  REF 65 mV below its mean. The step left about 27 mV of DC between the
+  replica's inputs, which GOhm pseudo-resistors held for seconds, and the
+  replica's DC gain of 12 turned it into 400 mV of differential output
+  offset. One output then ran into its upper headroom and the detectors read
+  a false amplitude. The tune block bench had not shown it, because its ideal
+  RESET fell at a zero crossing. Three changes mend it:
+
+  * REPLICA_IN and replica_ref restore to VCM like the detector inputs, so
+    any step decays within a few cycles;
+  * the comparator coupling and its reference capacitor grew to 8 pF, which
+    moves the restore corner to an eighth of f_ref and the release close to
+    the zero crossing, so FAST starts without the step;
+  * VCM is buffered by a follower in the bias block. The tune block's
+    restores push f_ref current into VCM (15 mV of ripple on the divider's
+    several MOhm), and that ripple alone moved the lock point by 10 mV of
+    VTUNE.
+
+  The restore bias is unbalanced (the next entry), so a few mV of DC remain
+  between the replica inputs. The replica capacitor was then sized so that
+  the whole circuit centres the cutoff at tt.
+- **Restore bias unbalanced (open).** The restore bias mirrors take W 0.5
+  outputs from W 4.76 diodes, and the narrow pfet has a lower threshold, so
+  the nfet restore diode takes about 14 nA where a tenth of 20 nA was meant.
+  Its pfet partner sits about 4 mV above ground with its sink in triode, so
+  it takes only 2 nA. The nfet chains are therefore several times stronger
+  than the pfet chains, and a node with a swing on it rectifies: REPLICA_IN
+  sits 2 to 3 mV above replica_ref at lock, and the detector inputs shift
+  alike. The pfet diode has no headroom at VCM with pfet_01v8, so the fix
+  needs another bias arrangement. It is not made yet.
+
 Bias and sequencer
 ------------------
 
@@ -84,68 +118,39 @@ Bias and sequencer
 - **Buffer THD of -52.6 dB at ss_cold.** The pair had 60 mV of VDS under a
   mirror with 1.2 V of VSG. The mirror density was lowered and the pair
   runs at the real common mode of VDD/2.
-- **Kit flip-flops mis-simulate in the whole circuit (open).** The
+- **Kit flip-flops mis-simulate in the whole circuit.** The
   sky130_fd_sc_hd cells carry no junction or wiring capacitance. In the whole
-  circuit the sequencer ends RESET about half a reference cycle after RST_N
-  is released and then restarts at random, although REFCLK is clean (96
-  periods of 100 us within 1.7%). The same netlist alone, clocked by a pulse
-  with 1 ns edges at 2 us steps, counted 11 edges for 5. Gear integration and a
-  trapezoidal run with ``trtol=1`` both count correctly there, but Gear did
-  not mend the whole circuit (the tt run of ``filter_1k`` still gave
-  ``reset_cycles = 0.62``) and made it about half as fast again, so it is not
-  used. The generated netlist now gives every net a 5 fF wire estimate.
+  circuit the synthesised sequencer ended RESET about half a reference cycle
+  after RST_N was released and then restarted at random (15 restarts in 48
+  cycles at 10 kHz), although REFCLK was clean. Counter flip-flops flipped in
+  the time steps where the REF comparator regenerates and where RST_N rises
+  within one step, with their clock, reset and supplies still. Alone, or
+  beside the running tune block with an ideal clock, the same netlist counts
+  right. Gear integration, tighter truncation and charge tolerances, steps
+  down to 0.1 us, ``rshunt`` and a two-phase latch version did not mend it,
+  and the mechanism inside the simulator was not pinned down. The
+  whole-circuit benches now run the sequencer's RTL through ngspice's
+  ``d_cosim`` (Icarus), behind ADC and DAC bridges and a kit ``buf_2`` driver
+  on every output. The kit-cell netlist is judged alone by ``control_tran`` at
+  every corner, where it counts right.
+- **Co-simulated sequencer stuck in RESET.** The d_cosim shim drives every
+  input to 0 before the Verilog starts, so RST_N low from time zero made no
+  negedge, and the flops stayed unknown until a REFCLK edge came while RST_N
+  was still low. Once VCM was buffered, REFCLK did not toggle before RST_N
+  rose, and RESET never ended. The wrapper now holds its internal reset high
+  for 1 ns and then low for 1 ns, which makes the edge.
 
-  What later runs showed, each at tt on small decks in a scratch folder (not
-  committed):
-
-  * Alone, clocked by ideal pulses, the sequencer counts right under Gear, or
-    under the trapezoidal rule with ``chgtol=1e-16``, only while the clock
-    edges take 1 ns; with 6 ns or slower edges at 2 us steps it mis-counts
-    under every setting tried. The step control does not resolve an edge that
-    the circuit itself makes, so a flip-flop sees its clock jump within one
-    step and its master and slave settle in one solve.
-  * Saved at every step, a counter flip-flop passes through the mid-rail
-    point of its latches in one step and lands in the other state with its
-    clock, reset and supplies still, in the steps where the REF comparator
-    regenerates. The tune block needs 14 to 17 Newton iterations a step at
-    8.3 us steps (2.8 at 0.1 us), against 4 for the sequencer alone.
-  * With the same sequencer clocked by an ideal pulse and the tune block
-    running beside it, it counts right (5 reset cycles, 12 fast). With the
-    tune block's clock it does not, at any maximum step from 8.3 us down to
-    0.1 us, with Gear, ``trtol=1``, ``chgtol=1e-16`` or ``rshunt`` down to
-    1 GOhm.
-  * A two-phase latch version (phases made in the tune block from the
-    comparator and a 20 us delayed copy, so that they never overlap) counts
-    right with ideal phases beside the running tune block, and mis-counts
-    with the tune block's own phases: latches flip with their gate still.
-
-  * The same latches on phases cut from two delayed copies of the comparator
-    output (13 us and 24 us late, so that no latch opens or closes within
-    10 us of a comparator edge) still flip, and the flips fall on the
-    comparator edges while both phases are low.
-
-  The storage nodes therefore lose their state in the steps where the REF
-  comparator switches, through the simulation rather than through a logic
-  path (the gate-level Icarus bench passes); the mechanism is not pinned
-  down. It is not mended yet; ``reset_length``,
-  ``settle_10k``, ``settle_1k`` and the function rows at the other corners
-  stay pending on it.
-
-- **No operating point at ss_cold (open, cause found).** Every
-  whole-circuit run and the tune replica case of ``loops`` stop at ss_cold
-  with "timestep too small" and singular-matrix warnings on nodes of the long
-  tune devices. Without the compatibility mode of the sign-off runs, ngspice
-  names the cause: the kit bin of nfet_01v8 and pfet_01v8 that holds W 0.42 um
-  at L 20 um computes a negative PCLM at ss and 0 C (-0.004 and -0.001), which
-  BSIM4 refuses; W 0.5 um at L 20 um passes at every corner. With the 63 such
-  devices of tune and bias at W 0.5 um (19% more current in each), the ss_cold
-  runs of ``filter_10k`` and ``loops`` ran through: function 0.48 dB, cutoff
-  +4.4%, noise 137 uV, phase margins 63 and 167 deg, each from one
-  ``signoff sim`` run. The same change moved where the mis-counting sequencer
-  leaves VTUNE at tt, and ``function_10k_typical`` then read -3.27 dB
-  (cutoff -14%); ``function_1k_typical`` read -0.08 dB. Because the tt
-  function figures depend on where the sequencer happens to stop, the change
-  waits for the sequencer fix and is listed in the open rows.
+- **No operating point at ss_cold.** Every whole-circuit run and the tune
+  replica case of ``loops`` stopped at ss_cold with "timestep too small". The
+  kit bin of nfet_01v8 and pfet_01v8 that holds W 0.42 um at L 20 um computes
+  a negative PCLM at the ss process (-0.004 and -0.001), which BSIM4 refuses
+  with its model check on. The pfet bin at W 1 um, L 20 um does the same
+  (-0.009). The ``devices_op`` bench runs every MOSFET size of the blocks
+  through a one-device operating point at every corner, with and without the
+  model check, and found exactly these three sizes. The devices moved to
+  W 0.5 um and W 1.1 um. The two range and gear reference diodes went from
+  W 4 to W 4.76 so that their W 0.5 outputs keep their ratio, and the 1 kHz
+  chains gained a fifth device to stay at 2 nA.
 
 Benches
 -------

@@ -153,3 +153,61 @@ Second review
      - Row ``reset_length`` of the ``filter_10k`` bench: RESET must last 4
        to 6 reference cycles after RST_N is released, which it can only do
        if REFCLK runs while RESET is asserted.
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was read as netlists and waveforms and its claims
+were rerun bench by bench. Findings C5 to C7 (THD while VTUNE ramps, noise
+and the neutralisation over corners) are carried by the work on corners and
+are not listed here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The kit-cell sequencer loses its state inside the whole-circuit
+       transient. RESET ended 0.04 cycles after RST_N and restarted 15 times
+       in 48 cycles, and each restart clamped VTUNE to its preset.
+     - serious
+     - The whole-circuit benches run ``rtl/control.sv`` through ``d_cosim``
+       with bridges and kit drivers. The kit-cell netlist is judged alone.
+     - Row ``reset_length`` (``filter_10k``), and ``control_tran`` at every
+       corner for the kit cells.
+   * - C2
+     - With a counting sequencer the whole circuit locked 40 mV of VTUNE
+       low (cutoff -21% at 10 kHz, -16% at 1 kHz).
+     - serious
+     - The REPLICA_IN clamp was released at a REFCLK edge 41 degrees ahead
+       of the REF zero crossing, and the step stayed on the replica input
+       (design failures). The replica inputs now restore to VCM, the
+       comparator coupling grew to 8 pF and VCM is buffered.
+     - Rows ``cutoff_10k``, ``cutoff_1k``, ``function_10k_typical``,
+       ``function_1k_typical``, ``settle_10k`` and ``settle_1k``.
+   * - C3
+     - VCM is a several-MOhm divider, and the tune block's restores put
+       f_ref current into it (15 mV of ripple in the whole circuit).
+     - serious
+     - A follower in the bias block drives VCM (about 170 kOhm). The block
+       benches take VCM and the bias lines from the bias block.
+     - Row ``replica_common_mode`` (``tune_lock``), still open.
+   * - C4
+     - The 6 pF divider cuts the replica input to 41 mV, so each mV of
+       offset is worth about 2.4% of cutoff.
+     - serious
+     - Not changed yet. The swing and the restore bias balance are the next
+       work on the lock spread.
+     - Rows ``cutoff_10k_mismatch`` and ``cutoff_1k_mismatch``, still open.
+   * - C8
+     - The nfet_01v8 and pfet_01v8 bin at W 0.42 um, L 20 um has a negative
+       PCLM at the ss process, so no ss_cold run found an operating point.
+     - serious
+     - Those devices moved to W 0.5 um, and the pfet W 1 um, L 20 um devices
+       that share the fault moved to W 1.1 um.
+     - Row ``device_operating_points`` (``devices_op``) at every corner.

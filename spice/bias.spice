@@ -20,11 +20,11 @@ Xpb_src pbs PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 p
 Cw_pbs pbs VSS 5f $ wire estimate
 
 * PC REFERENCE
-* Two W=1 L=20 in series at 100 nA sit 0.27 V above the PB unit at every corner, which leaves
+* Two W=1.1 L=20 in series at 100 nA sit 0.27 V above the PB unit at every corner, which leaves
 * about 0.22 V across a PB source under a W=1 L=4 cascode.
 Xpc_sink PC NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NB unit, 100 nA
-Xpc_top pcm PC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PC diode, L 40 as two
-Xpc_bot PC PC pcm VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PC diode, L 40 as two
+Xpc_top pcm PC VDD VDD sky130_fd_pr__pfet_01v8 W=1.1 L=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ PC diode, L 40 as two
+Xpc_bot PC PC pcm VDD sky130_fd_pr__pfet_01v8 W=1.1 L=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ PC diode, L 40 as two
 Cw_pcm pcm VSS 5f $ wire estimate
 
 * POWER-DOWN CLAMPS
@@ -70,12 +70,12 @@ Cw_vbm vbm VSS 5f $ wire estimate
 
 * SUPPLY DETECTOR
 * The stack conducts 20 nA near 1.3 V at every corner and then beats the NB sink.
-Xdet1 det1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ threshold, L 120 as six
-Xdet2 det2 VSS det1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ threshold, L 120 as six
-Xdet3 det3 VSS det2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ threshold, L 120 as six
-Xdet4 det4 VSS det3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ threshold, L 120 as six
-Xdet5 det5 VSS det4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ threshold, L 120 as six
-Xdet6 supply VSS det5 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ threshold, L 120 as six
+Xdet1 det1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ threshold, L 120 as six
+Xdet2 det2 VSS det1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ threshold, L 120 as six
+Xdet3 det3 VSS det2 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ threshold, L 120 as six
+Xdet4 det4 VSS det3 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ threshold, L 120 as six
+Xdet5 det5 VSS det4 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ threshold, L 120 as six
+Xdet6 supply VSS det5 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ threshold, L 120 as six
 * The sink hangs on IBIAS, not on NB, so that it works from the first microvolt of the ramp.
 Xdet_sink supply IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NB at one fifth, 20 nA
 Cw_det1 det1 VSS 5f $ wire estimate
@@ -104,7 +104,7 @@ Cw_arm arm VSS 5f $ wire estimate
 
 * TIMER
 * 20 nA into 0.8 pF reaches the trigger about 45 us after the supply is good.
-Xtimer_src timer PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PB at one fifth, 20 nA
+Xtimer_src timer PB VDD VDD sky130_fd_pr__pfet_01v8 W=1.1 L=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ PB at one fifth, 20 nA
 Xtimer_clr timer clear VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ discharge switch
 Xtimer_cap timer VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ 0.8 pF sets the delay
 Cw_timer timer VSS 5f $ wire estimate

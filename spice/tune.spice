@@ -17,7 +17,7 @@ XM7 peak_track RESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0
 * loads REPLICA_IN at every REF peak.
 XM8 peak_track short VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tracker park
 XM9 peak_sense peak_flow VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flow mirror
-XM10 peak_sense leak_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold, a fraction of the tracking current
+XM10 peak_sense leak_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ threshold, a fraction of the tracking current
 XM11 peak_idle peak_sense VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ current-limited inverter
 XM12 peak_idle peak_sense VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ current-limited inverter
 XM13 flow peak_idle VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
@@ -44,61 +44,61 @@ XC3 REPLICA_IN VSS sky130_fd_pr__cap_mim_m3_1 W=55 L=55 $ 6 pF divider
 * The clamps release REPLICA_IN at a REFCLK edge, where REF is not at its mean, and the
 * replica turns the step left on its input into 12 times as much output offset. A restore
 * like the sense nodes' takes that step out within a few cycles.
-XMRIN1 REPLICA_IN restore_n replica_in_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
-XMRIN2 replica_in_rn_1 restore_n replica_in_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
-XMRIN3 replica_in_rn_2 restore_n replica_in_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
-XMRIN4 replica_in_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
-XMRIP1 REPLICA_IN restore_p replica_in_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
-XMRIP2 replica_in_rp_1 restore_p replica_in_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
-XMRIP3 replica_in_rp_2 restore_p replica_in_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
-XMRIP4 replica_in_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+XMRIN1 REPLICA_IN restore_n replica_in_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+XMRIN2 replica_in_rn_1 restore_n replica_in_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+XMRIN3 replica_in_rn_2 restore_n replica_in_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+XMRIN4 replica_in_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+XMRIP1 REPLICA_IN restore_p replica_in_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+XMRIP2 replica_in_rp_1 restore_p replica_in_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+XMRIP3 replica_in_rp_2 restore_p replica_in_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+XMRIP4 replica_in_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
 XM29 REPLICA_IN RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, low on-resistance for the REF current
 XM30 REPLICA_IN reset_b VCM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, low on-resistance for the REF current
 
 XC4 replica_ref VSS sky130_fd_pr__cap_mim_m3_1 W=77.5 L=77.5 $ 12 pF, matches the input coupling and divider
-XMRRN1 replica_ref restore_n replica_ref_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the replica input
-XMRRN2 replica_ref_rn_1 restore_n replica_ref_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the replica input
-XMRRN3 replica_ref_rn_2 restore_n replica_ref_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the replica input
-XMRRN4 replica_ref_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the replica input
-XMRRP1 replica_ref restore_p replica_ref_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the replica input
-XMRRP2 replica_ref_rp_1 restore_p replica_ref_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the replica input
-XMRRP3 replica_ref_rp_2 restore_p replica_ref_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the replica input
-XMRRP4 replica_ref_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the replica input
+XMRRN1 replica_ref restore_n replica_ref_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the replica input
+XMRRN2 replica_ref_rn_1 restore_n replica_ref_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the replica input
+XMRRN3 replica_ref_rn_2 restore_n replica_ref_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the replica input
+XMRRN4 replica_ref_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the replica input
+XMRRP1 replica_ref restore_p replica_ref_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the replica input
+XMRRP2 replica_ref_rp_1 restore_p replica_ref_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the replica input
+XMRRP3 replica_ref_rp_2 restore_p replica_ref_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the replica input
+XMRRP4 replica_ref_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the replica input
 XM33 replica_ref RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, same as the input clamp
 XM34 replica_ref reset_b VCM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, same as the input clamp
 
 * DETECTOR COUPLING
 XC5 OUTP sense_p sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ coupling, same for all three detectors
-XM35 sense_p restore_n sense_p_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM36 sense_p_rn_1 restore_n sense_p_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM37 sense_p_rn_2 restore_n sense_p_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM38 sense_p_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM39 sense_p restore_p sense_p_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM40 sense_p_rp_1 restore_p sense_p_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM41 sense_p_rp_2 restore_p sense_p_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM42 sense_p_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM35 sense_p restore_n sense_p_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM36 sense_p_rn_1 restore_n sense_p_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM37 sense_p_rn_2 restore_n sense_p_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM38 sense_p_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM39 sense_p restore_p sense_p_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM40 sense_p_rp_1 restore_p sense_p_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM41 sense_p_rp_2 restore_p sense_p_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM42 sense_p_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
 XM43 sense_p short VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, minimum size for low injection
 XM44 sense_p short_b VCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, minimum size for low injection
 XC6 OUTN sense_n sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ coupling, same for all three detectors
-XM45 sense_n restore_n sense_n_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM46 sense_n_rn_1 restore_n sense_n_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM47 sense_n_rn_2 restore_n sense_n_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM48 sense_n_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM49 sense_n restore_p sense_n_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM50 sense_n_rp_1 restore_p sense_n_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM51 sense_n_rp_2 restore_p sense_n_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM52 sense_n_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM45 sense_n restore_n sense_n_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM46 sense_n_rn_1 restore_n sense_n_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM47 sense_n_rn_2 restore_n sense_n_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM48 sense_n_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM49 sense_n restore_p sense_n_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM50 sense_n_rp_1 restore_p sense_n_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM51 sense_n_rp_2 restore_p sense_n_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM52 sense_n_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
 XM53 sense_n short VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, minimum size for low injection
 XM54 sense_n short_b VCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, minimum size for low injection
 XC7 REPLICA_IN sense_ref sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ coupling, same for all three detectors
-XM55 sense_ref restore_n sense_ref_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM56 sense_ref_rn_1 restore_n sense_ref_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM57 sense_ref_rn_2 restore_n sense_ref_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM58 sense_ref_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM59 sense_ref restore_p sense_ref_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM60 sense_ref_rp_1 restore_p sense_ref_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM61 sense_ref_rp_2 restore_p sense_ref_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
-XM62 sense_ref_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, a quarter of the bias diode
+XM55 sense_ref restore_n sense_ref_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM56 sense_ref_rn_1 restore_n sense_ref_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM57 sense_ref_rn_2 restore_n sense_ref_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM58 sense_ref_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM59 sense_ref restore_p sense_ref_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM60 sense_ref_rp_1 restore_p sense_ref_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM61 sense_ref_rp_2 restore_p sense_ref_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
+XM62 sense_ref_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, a quarter of the bias diode
 XM63 sense_ref RESET VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, minimum size for low injection
 XM64 sense_ref reset_b VCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, minimum size for low injection
 
@@ -106,19 +106,20 @@ XM64 sense_ref reset_b VCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 a
 * shifts of the replica common mode and of REPLICA_IN with VTUNE would read as amplitude.
 * The restore follows RNG only. Raising it in FAST loads the replica outputs and REPLICA_IN
 * unequally and moves the fast lock point by 4%.
-XM65 range_gate range_gate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ range reference
+XM65 range_gate range_gate VDD VDD sky130_fd_pr__pfet_01v8 W=4.76 L=20 ad=1.3804 as=1.3804 pd=10.1 ps=10.1 $ range reference
 XM66 range_gate RNG range_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM67 range_a NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 nA, 10 kHz
 XM68 range_gate RNG_B range_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XM69 range_c NB range_c_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 nA, 1 kHz
-XM70 range_c_1 NB range_c_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 nA, 1 kHz
-XM71 range_c_2 NB range_c_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 nA, 1 kHz
-XM72 range_c_3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 nA, 1 kHz
-XM73 range_leak range_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restore sink reference
+XM69 range_c NB range_c_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz
+XM70 range_c_1 NB range_c_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz
+XM71 range_c_2 NB range_c_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz
+XM72 range_c_3 NB range_c_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz
+XM72A range_c_4 NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz
+XM73 range_leak range_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restore sink reference
 XM74 range_leak range_leak VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ restore sink diode
-XM75 restore_n range_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restore bias, a tenth of the range current
-XM76 restore_n restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restore bias diode
-XM77 restore_p restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restore bias diode
+XM75 restore_n range_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restore bias, a tenth of the range current
+XM76 restore_n restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restore bias diode
+XM77 restore_p restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restore bias diode
 XM78 restore_p range_leak VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ restore bias sink, equal to the source so VCM gets no net current
 
 * DETECTORS
@@ -143,51 +144,55 @@ XM94 hold_ref_leak_2 leak_gate hold_ref_leak_3 VSS sky130_fd_pr__nfet_01v8 W=1.3
 XM95 hold_ref_leak_3 leak_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
 XC10 hold_ref VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=50 $ hold capacitor
 XM96 hold_ref short hold_reset VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold reset, long for low leakage
-XC11 hold_p VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ trim for half an integrator input gate
-XC12 hold_n VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ trim for half an integrator input gate
 XM97 hold_reset short hold_reset_sink VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XM98 hold_reset_sink NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 nA reset sink
+XM98 hold_reset_sink NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 nA reset sink
 
 * ERROR INTEGRATOR
-XM99 ota_tail_p gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail, one per pair
-XM100 ota_mirror hold_ref ota_tail_p ota_tail_p sky130_fd_pr__pfet_01v8 W=15 L=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ input half, 300 um2 for offset
-XM101 VTUNE hold_p ota_tail_p ota_tail_p sky130_fd_pr__pfet_01v8 W=15 L=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ input half, 300 um2 for offset
-XM102 ota_tail_n gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail, one per pair
-XM103 ota_mirror hold_ref ota_tail_n ota_tail_n sky130_fd_pr__pfet_01v8 W=15 L=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ input half, 300 um2 for offset
-XM104 VTUNE hold_n ota_tail_n ota_tail_n sky130_fd_pr__pfet_01v8 W=15 L=20 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ input half, 300 um2 for offset
-XM105 ota_mirror ota_mirror ota_mirror_1 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror diode, 800 um2 for offset
-XM106 ota_mirror_1 ota_mirror ota_mirror_2 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror diode, 800 um2 for offset
-XM107 ota_mirror_2 ota_mirror ota_mirror_3 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror diode, 800 um2 for offset
-XM108 ota_mirror_3 ota_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror diode, 800 um2 for offset
+XM99 ota_tail_p gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail, one per pair
+XM100 ota_mirror hold_ref ota_tail_p ota_tail_p sky130_fd_pr__pfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ input half, 600 um2 for offset
+XM101 VTUNE hold_p ota_tail_p ota_tail_p sky130_fd_pr__pfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ input half, 600 um2 for offset
+XM102 ota_tail_n gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail, one per pair
+XM103 ota_mirror hold_ref ota_tail_n ota_tail_n sky130_fd_pr__pfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ input half, 600 um2 for offset
+XM104 VTUNE hold_n ota_tail_n ota_tail_n sky130_fd_pr__pfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ input half, 600 um2 for offset
+* hold_ref drives a gate in each pair, and each input gate is several pF beside the
+* 4 pF hold capacitor. A dummy gate in the other pair gives hold_p and hold_n the same
+* load, so that all three detectors droop alike between peaks.
+XM100D ota_tail_n hold_p ota_tail_n ota_tail_n sky130_fd_pr__pfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ dummy gate, same as the input half
+XM103D ota_tail_p hold_n ota_tail_p ota_tail_p sky130_fd_pr__pfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ dummy gate, same as the input half
+XM105 ota_mirror ota_mirror ota_mirror_1 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror diode, 1600 um2 for offset
+XM106 ota_mirror_1 ota_mirror ota_mirror_2 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror diode, 1600 um2 for offset
+XM107 ota_mirror_2 ota_mirror ota_mirror_3 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror diode, 1600 um2 for offset
+XM108 ota_mirror_3 ota_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror diode, 1600 um2 for offset
 * The output side is 2.5% wider to cancel the systematic offset from its lower drain voltage.
-XM109 VTUNE ota_mirror ota_out_1 VSS sky130_fd_pr__nfet_01v8_lvt W=10.25 L=20 ad=2.9725 as=2.9725 pd=21.08 ps=21.08 $ mirror output, 800 um2 for offset
-XM110 ota_out_1 ota_mirror ota_out_2 VSS sky130_fd_pr__nfet_01v8_lvt W=10.25 L=20 ad=2.9725 as=2.9725 pd=21.08 ps=21.08 $ mirror output, 800 um2 for offset
-XM111 ota_out_2 ota_mirror ota_out_3 VSS sky130_fd_pr__nfet_01v8_lvt W=10.25 L=20 ad=2.9725 as=2.9725 pd=21.08 ps=21.08 $ mirror output, 800 um2 for offset
-XM112 ota_out_3 ota_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10.25 L=20 ad=2.9725 as=2.9725 pd=21.08 ps=21.08 $ mirror output, 800 um2 for offset
+XM109 VTUNE ota_mirror ota_out_1 VSS sky130_fd_pr__nfet_01v8_lvt W=20.5 L=20 ad=5.945 as=5.945 pd=41.58 ps=41.58 $ mirror output, 1600 um2 for offset
+XM110 ota_out_1 ota_mirror ota_out_2 VSS sky130_fd_pr__nfet_01v8_lvt W=20.5 L=20 ad=5.945 as=5.945 pd=41.58 ps=41.58 $ mirror output, 1600 um2 for offset
+XM111 ota_out_2 ota_mirror ota_out_3 VSS sky130_fd_pr__nfet_01v8_lvt W=20.5 L=20 ad=5.945 as=5.945 pd=41.58 ps=41.58 $ mirror output, 1600 um2 for offset
+XM112 ota_out_3 ota_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20.5 L=20 ad=5.945 as=5.945 pd=41.58 ps=41.58 $ mirror output, 1600 um2 for offset
 XC13 VTUNE VSS sky130_fd_pr__cap_mim_m3_1 W=102 L=102 $ integrating capacitor
 * Leaving FAST drops the mirror and tail gate voltages, and their charge would pull
-* VTUNE down by about 15 mV. The rising fast_b returns the same charge.
-XC14 fast_b VTUNE sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ gear step compensation, 0.2 pF
+* VTUNE down by tens of mV. The rising fast_b returns the same charge.
+XC14 fast_b VTUNE sky130_fd_pr__cap_mim_m3_1 W=14.3 L=14.3 $ gear step compensation, 0.41 pF
 
 * GEAR BIAS
-XM113 gear_gate gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gear reference
+XM113 gear_gate gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=4.76 L=20 ad=1.3804 as=1.3804 pd=10.1 ps=10.1 $ gear reference
 XM114 gear_gate RNG gear_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM115 gear_a NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 nA, 10 kHz tracking
 XM116 gear_gate RNG gear_b1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM117 gear_b1 FAST gear_b2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM118 gear_b2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 nA more, 10 kHz fast
 XM119 gear_gate RNG_B gear_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XM120 gear_c NB gear_c_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 nA, 1 kHz tracking
-XM121 gear_c_1 NB gear_c_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 nA, 1 kHz tracking
-XM122 gear_c_2 NB gear_c_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 nA, 1 kHz tracking
-XM123 gear_c_3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 nA, 1 kHz tracking
+XM120 gear_c NB gear_c_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz tracking
+XM121 gear_c_1 NB gear_c_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz tracking
+XM122 gear_c_2 NB gear_c_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz tracking
+XM123 gear_c_3 NB gear_c_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz tracking
+XM123A gear_c_4 NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz tracking
 XM124 gear_gate RNG_B gear_d1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM125 gear_d1 FAST gear_d2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM126 gear_d2 NB gear_d_1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=20 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 6 nA more, 1 kHz fast
 XM127 gear_d_1 NB gear_d_2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=20 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 6 nA more, 1 kHz fast
 XM128 gear_d_2 NB gear_d_3 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=20 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 6 nA more, 1 kHz fast
 XM129 gear_d_3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=20 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 6 nA more, 1 kHz fast
-XM130 leak_gate gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leak reference, a tenth of the gear current
+XM130 leak_gate gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ leak reference, a tenth of the gear current
 XM131 leak_gate leak_gate VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ leak mirror diode
 
 * PRESET
@@ -208,18 +213,18 @@ XM145 preset_11 short VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.121
 XM146 VTUNE short preset VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ preset switch
 
 * REPLICA CAPACITOR
-XC15 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=54.5 L=54.5 $ C_rep unit, floating, 13.5 pF a side with all loads
-* Bank units are 13% larger than the main unit, so that with the fixed parasitics the
-* 1 kHz range holds exactly ten times the 10 kHz capacitance and locks at the same VTUNE.
-XC16 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
-XC17 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
-XC18 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
-XC19 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
-XC20 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
-XC21 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
-XC22 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
-XC23 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
-XC24 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=58 L=58 $ C_rep bank unit, 1 kHz range
+XC15 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=56 L=56 $ C_rep unit, floating, sized so that the whole circuit centres the cutoff at tt
+* Bank units are 21% larger than the main unit, so that with the fixed parasitics the
+* 1 kHz range locks at the same VTUNE as the 10 kHz range in the whole circuit.
+XC16 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
+XC17 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
+XC18 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
+XC19 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
+XC20 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
+XC21 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
+XC22 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
+XC23 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
+XC24 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
 XM147 OUTP RNG_B bank_p VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bank switch, under 2 kOhm
 XM148 OUTP RNG bank_p VDD sky130_fd_pr__pfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bank switch, under 2 kOhm
 XM149 OUTN RNG_B bank_n VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bank switch, under 2 kOhm
@@ -274,28 +279,28 @@ XM197 loss_40 VDD loss_41 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 
 XM198 loss_41 VDD OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 29 MOhm in all, DC gain 12 a side
 
 * REF COMPARATOR
-XC25 REF clock_in sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1 pF
+XC25 REF clock_in sky130_fd_pr__cap_mim_m3_1 W=63.4 L=63.4 $ 8 pF, sets the restore corner an eighth of f_ref
 * A restore like the sense nodes', not a pseudo-resistor, so that the comparator input
 * leaves the offset it picks up during the supply ramp within a few cycles.
-XMCKN1 clock_in restore_n clock_in_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
-XMCKN2 clock_in_rn_1 restore_n clock_in_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
-XMCKN3 clock_in_rn_2 restore_n clock_in_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
-XMCKN4 clock_in_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
-XMCKP1 clock_in restore_p clock_in_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
-XMCKP2 clock_in_rp_1 restore_p clock_in_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
-XMCKP3 clock_in_rp_2 restore_p clock_in_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
-XMCKP4 clock_in_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DC restore, as the sense nodes
+XMCKN1 clock_in restore_n clock_in_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+XMCKN2 clock_in_rn_1 restore_n clock_in_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+XMCKN3 clock_in_rn_2 restore_n clock_in_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+XMCKN4 clock_in_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+XMCKP1 clock_in restore_p clock_in_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+XMCKP2 clock_in_rp_1 restore_p clock_in_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+XMCKP3 clock_in_rp_2 restore_p clock_in_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+XMCKP4 clock_in_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
 * The comparator reads against a restored copy of VCM, because the REPLICA_IN clamp
 * drives REF current into VCM during RESET and VCM then moves with REF.
-XC26 clock_ref VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1 pF, matches the input coupling
-XMCRN1 clock_ref restore_n clock_ref_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the input
-XMCRN2 clock_ref_rn_1 restore_n clock_ref_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the input
-XMCRN3 clock_ref_rn_2 restore_n clock_ref_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the input
-XMCRN4 clock_ref_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the input
-XMCRP1 clock_ref restore_p clock_ref_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the input
-XMCRP2 clock_ref_rp_1 restore_p clock_ref_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the input
-XMCRP3 clock_ref_rp_2 restore_p clock_ref_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the input
-XMCRP4 clock_ref_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same restore as the input
+XC26 clock_ref VSS sky130_fd_pr__cap_mim_m3_1 W=63.4 L=63.4 $ 8 pF, matches the input coupling
+XMCRN1 clock_ref restore_n clock_ref_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the input
+XMCRN2 clock_ref_rn_1 restore_n clock_ref_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the input
+XMCRN3 clock_ref_rn_2 restore_n clock_ref_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the input
+XMCRN4 clock_ref_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the input
+XMCRP1 clock_ref restore_p clock_ref_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the input
+XMCRP2 clock_ref_rp_1 restore_p clock_ref_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the input
+XMCRP3 clock_ref_rp_2 restore_p clock_ref_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the input
+XMCRP4 clock_ref_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the input
 XM201 compare_x1 clock_in compare_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair
 XM202 compare_x2 clock_ref compare_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair
 XM203 compare_tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 50 nA tail

@@ -1,33 +1,44 @@
 biquad_1 and biquad_2 alone, fitted w0 and Q in both ranges
+.csparam supply_level={vdd}
 Vdd vdd 0 {vdd}
-Vcm cm 0 {vdd/2}
 
-* BIAS LINES
-Ipb pb 0 100n
-Xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Inb vdd nb 100n
-Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Bpc pc 0 v=v(pb)-0.25
+* BIAS BLOCK AND RANGE DRIVERS
+* They have their own supply source so that supply_ua stays the current of the biquads and the load.
+Vbias vbias 0 {vdd}
+Ibias 0 ibias 100n
+Ren vbias en 1k
+Xbias ibias en vcm rst_n pb pc nb vbias 0 bias
+Cw_vcm vcm 0 50f
+Cw_pb pb 0 50f
+Cw_pc pc 0 50f
+Cw_nb nb 0 50f
+Vrange range 0 {vdd}
+Vrange_b range_b 0 0
+Xrng range 0 0 vbias vbias rng sky130_fd_sc_hd__buf_2
+Xrng_b range_b 0 0 vbias vbias rngb sky130_fd_sc_hd__buf_2
+Cw_rng rng 0 30f
+Cw_rngb rngb 0 30f
 
 * INPUT THROUGH 20 kOhm A SIDE
+* The sources and the load's output hold sit on a follower of VCM, so that the VCM line
+* carries no signal current.
+Ecm cm 0 vcm 0 1
 Vtune vtune 0 0.2
-Erng rng 0 vdd 0 1
-Erngb rngb 0 vdd 0 0
 Vsp sp cm dc 0 ac 0.5
 Vsn sn cm dc 0 ac -0.5
 
 * BIQUAD 1 INTO THE INPUT OF BIQUAD 2
 R1p sp i1p 20k
 R1n sn i1n 20k
-X1 i1p i1n b1p b1n vtune cm rng rngb pb pc nb vdd 0 biquad_1
+X1 i1p i1n b1p b1n vtune vcm rng rngb pb pc nb vdd 0 biquad_1
 Xload b1p b1n lo lo vtune vbl pb pc vdd 0 gm_cell
 Xload_replica b1p b1n vtune vbl pb pc vdd 0 cm_replica
-Vlo lo 0 {vdd/2}
+Vlo lo cm 0
 
 * BIQUAD 2 INTO THE BUFFER GATES
 R2p sp i2p 20k
 R2n sn i2n 20k
-X2 i2p i2n b2p b2n vtune cm rng rngb pb pc nb vdd 0 biquad_2
+X2 i2p i2n b2p b2n vtune vcm rng rngb pb pc nb vdd 0 biquad_2
 C2p b2p 0 50f
 C2n b2n 0 50f
 
@@ -103,8 +114,8 @@ echo "bq2_10k_q_err_pct = $&bq2_10k_q_err_pct"
 echo "bq2_10k_dc_gain = $&bq2_10k_dc_gain"
 
 * RANGE 1k
-alter erng gain=0
-alter erngb gain=1
+alter vrange dc=0
+alter vrange_b dc=$&supply_level
 ac dec 50 10 1meg
 let h1 = v(b1p)-v(b1n)
 let h2 = v(b2p)-v(b2n)

@@ -1,21 +1,30 @@
 common-mode loops of B nodes and the replica regulation loop, Middlebrook double injection
 
 Vdd vdd 0 {vdd}
-Vcm cm 0 {vdd/2}
 Vtune vtune 0 0.2
 
+* BIAS BLOCK OF ONE RIG, WIRED AS IN THE WHOLE CIRCUIT
+* Both injections of a loop run in the same analysis, so each rig has its own bias block:
+* a shared line would carry one rig's injection into the other.
+.subckt rig_bias vdd vcm pb pc nb
+Ibias 0 ibias 100n
+Ren vdd en 1k
+Xbias ibias en vcm rst_n pb pc nb vdd 0 bias
+Cw_vcm vcm 0 50f
+Cw_pb pb 0 50f
+Cw_pc pc 0 50f
+Cw_nb nb 0 50f
+.ends rig_bias
+
 * B NODE OF BIQUAD 1: FORWARD CELL, DETECTOR, FEEDBACK CELL AND NEXT-STAGE GATE LOADS
-.subckt rig_b1 vdd vtune cm bp bn sp sn
-Ipb pb 0 100n
-Xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Inb vdd nb 100n
-Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Bpc pc 0 v=v(pb)-0.25
-Vo o 0 {vdd/2}
-Xforward cm cm bp bn vtune vbpb pb pc vdd 0 gm_cell
-Xcontrol cm cm sp sn cm vtune vbpb pb pc nb vdd 0 cm_control
+.subckt rig_b1 vdd vtune bp bn sp sn
+Xbias vdd vcm pb pc nb rig_bias
+* The held outputs sit on a follower of VCM, so that the VCM line carries no cell current.
+Eo o 0 vcm 0 1
+Xforward vcm vcm bp bn vtune vbpb pb pc vdd 0 gm_cell
+Xcontrol vcm vcm sp sn vcm vtune vbpb pb pc nb vdd 0 cm_control
 Xfeedback bn bp o o vtune vbpa pb pc vdd 0 gm_cell
-Xreplica cm cm vtune vbpa pb pc vdd 0 cm_replica
+Xreplica vcm vcm vtune vbpa pb pc vdd 0 cm_replica
 Xnext bp bn o o vtune vbpn pb pc vdd 0 gm_cell
 Xnext_replica bp bn vtune vbpn pb pc vdd 0 cm_replica
 Cf bp bn 19.2p
@@ -24,17 +33,13 @@ Cgn bn 0 1.92p
 .ends rig_b1
 
 * B NODE OF BIQUAD 2, THE SMALLEST CM CAPACITANCE
-.subckt rig_b2 vdd vtune cm bp bn sp sn
-Ipb pb 0 100n
-Xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Inb vdd nb 100n
-Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Bpc pc 0 v=v(pb)-0.25
-Vo o 0 {vdd/2}
-Xforward cm cm bp bn vtune vbpb pb pc vdd 0 gm_cell
-Xcontrol cm cm sp sn cm vtune vbpb pb pc nb vdd 0 cm_control
+.subckt rig_b2 vdd vtune bp bn sp sn
+Xbias vdd vcm pb pc nb rig_bias
+Eo o 0 vcm 0 1
+Xforward vcm vcm bp bn vtune vbpb pb pc vdd 0 gm_cell
+Xcontrol vcm vcm sp sn vcm vtune vbpb pb pc nb vdd 0 cm_control
 Xfeedback bn bp o o vtune vbpa pb pc vdd 0 gm_cell
-Xreplica cm cm vtune vbpa pb pc vdd 0 cm_replica
+Xreplica vcm vcm vtune vbpa pb pc vdd 0 cm_replica
 Cf bp bn 6.54p
 Cgp bp 0 0.654p
 Cgn bn 0 0.654p
@@ -74,38 +79,34 @@ Cw_GR GR VSS 5f $ wire estimate
 Cw_VBP VBP VSS 20f $ wire estimate
 .ends cm_control_core_open
 
-.subckt rig_r vdd vtune cm driver load
-Ipb pb 0 100n
-Xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Inb vdd nb 100n
-Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Bpc pc 0 v=v(pb)-0.25
-Vo o 0 {vdd/2}
-Xcore cm cm vtune vbp sr pb pc vdd 0 driver load cm_control_core_open
-Xcell cm cm o o vtune vbp pb pc vdd 0 gm_cell
+.subckt rig_r vdd vtune driver load
+Xbias vdd vcm pb pc nb rig_bias
+Eo o 0 vcm 0 1
+Xcore vcm vcm vtune vbp sr pb pc vdd 0 driver load cm_control_core_open
+Xcell vcm vcm o o vtune vbp pb pc vdd 0 gm_cell
 .ends rig_r
 
-Xv_b1 vdd vtune cm vbp_b1 vbn_b1 vsp_b1 vsn_b1 rig_b1
+Xv_b1 vdd vtune vbp_b1 vbn_b1 vsp_b1 vsn_b1 rig_b1
 Vinjp_b1 vsp_b1 vbp_b1 dc 0 ac 1
 Vinjn_b1 vsn_b1 vbn_b1 dc 0 ac 1
-Xi_b1 vdd vtune cm ibp_b1 ibn_b1 isp_b1 isn_b1 rig_b1
+Xi_b1 vdd vtune ibp_b1 ibn_b1 isp_b1 isn_b1 rig_b1
 Vcurp_b1 isp_b1 ibp_b1 dc 0
 Vcurn_b1 isn_b1 ibn_b1 dc 0
 Iinjp_b1 0 isp_b1 dc 0 ac 1
 Iinjn_b1 0 isn_b1 dc 0 ac 1
 
-Xv_b2 vdd vtune cm vbp_b2 vbn_b2 vsp_b2 vsn_b2 rig_b2
+Xv_b2 vdd vtune vbp_b2 vbn_b2 vsp_b2 vsn_b2 rig_b2
 Vinjp_b2 vsp_b2 vbp_b2 dc 0 ac 1
 Vinjn_b2 vsn_b2 vbn_b2 dc 0 ac 1
-Xi_b2 vdd vtune cm ibp_b2 ibn_b2 isp_b2 isn_b2 rig_b2
+Xi_b2 vdd vtune ibp_b2 ibn_b2 isp_b2 isn_b2 rig_b2
 Vcurp_b2 isp_b2 ibp_b2 dc 0
 Vcurn_b2 isn_b2 ibn_b2 dc 0
 Iinjp_b2 0 isp_b2 dc 0 ac 1
 Iinjn_b2 0 isn_b2 dc 0 ac 1
 
-Xv_r vdd vtune cm rva rvb rig_r
+Xv_r vdd vtune rva rvb rig_r
 Vinj_r rvb rva dc 0 ac 1
-Xi_r vdd vtune cm ria rib rig_r
+Xi_r vdd vtune ria rib rig_r
 Vcur_r rib ria dc 0
 Iinj_r 0 rib dc 0 ac 1
 

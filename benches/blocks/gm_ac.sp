@@ -1,22 +1,28 @@
 gm_cell transconductance, phase lag and idle currents
 
 Vdd vdd 0 {vdd}
-Vcm cm 0 {vdd/2}
 
-* BIAS LINES
-Ipb pb 0 100n
-Xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Inb vdd nb 100n
-Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Bpc pc 0 v=v(pb)-0.25
+* BIAS BLOCK
+* It has its own supply source so that supply_ua stays the current of the cell and its replica.
+Vbias vbias 0 {vdd}
+Ibias 0 ibias 100n
+Ren vbias en 1k
+Xbias ibias en vcm rst_n pb pc nb vbias 0 bias
+Cw_vcm vcm 0 50f
+Cw_pb pb 0 50f
+Cw_pc pc 0 50f
+Cw_nb nb 0 50f
 
 * CELL
+* The test sources and the output holds sit on a follower of VCM, so that the VCM line
+* carries no signal current.
+Ecm cm 0 vcm 0 1
 Vtune vtune 0 0.2
 Vip inp cm dc 0 ac 0.5
 Vin inn cm dc 0 ac -0.5
-Vop outp 0 {vdd/2}
-Von outn 0 {vdd/2}
-Xrep cm cm vtune vbp pb pc vdd 0 cm_replica
+Vop outp cm 0
+Von outn cm 0
+Xrep vcm vcm vtune vbp pb pc vdd 0 cm_replica
 Xdut inp inn outp outn vtune vbp pb pc vdd 0 gm_cell
 
 .control

@@ -1,8 +1,6 @@
 gm_cell regulation loop gain, Middlebrook double injection at the M2 gate
 
 Vdd vdd 0 {vdd}
-Vcm cm 0 {vdd/2}
-Vo out 0 {vdd/2}
 Vtune vtune 0 0.2
 
 * BENCH-ONLY COPY OF gm_cell WITH M2P's GATE ON ITS OWN PORT GPM
@@ -71,19 +69,27 @@ Cw_GP GP VSS 5f $ wire estimate
 Cw_GN GN VSS 5f $ wire estimate
 .ends gm_cell_open
 
-* ONE RIG A INJECTION, EACH WITH ITS OWN BIAS
-.subckt loop_rig vdd vtune cm out driver load
-Ipb pb 0 100n
-Xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Bpc pc 0 v=v(pb)-0.25
-Xrep cm cm vtune vbp pb pc vdd 0 cm_replica
-Xcell cm cm out out vtune vbp pb pc vdd 0 driver load gm_cell_open
+* ONE RIG A INJECTION, EACH WITH ITS OWN BIAS BLOCK
+* Both injections run in the same analysis, so the rigs share no bias line: a shared
+* line would carry one rig's injection into the other.
+.subckt loop_rig vdd vtune driver load
+Ibias 0 ibias 100n
+Ren vdd en 1k
+Xbias ibias en vcm rst_n pb pc nb vdd 0 bias
+Cw_vcm vcm 0 50f
+Cw_pb pb 0 50f
+Cw_pc pc 0 50f
+Cw_nb nb 0 50f
+* The outputs are held on a follower of VCM, so that the VCM line carries no cell current.
+Eout out 0 vcm 0 1
+Xrep vcm vcm vtune vbp pb pc vdd 0 cm_replica
+Xcell vcm vcm out out vtune vbp pb pc vdd 0 driver load gm_cell_open
 .ends loop_rig
 
 * VOLTAGE AND CURRENT INJECTION
-Xv vdd vtune cm out va vb loop_rig
+Xv vdd vtune va vb loop_rig
 Vinjv vb va dc 0 ac 1
-Xi vdd vtune cm out ia ib loop_rig
+Xi vdd vtune ia ib loop_rig
 Vinji ib ia dc 0
 Iinj 0 ib dc 0 ac 1
 

@@ -1,20 +1,24 @@
 gm_cell noise, integrated 1 Hz to 20 kHz
 
 Vdd vdd 0 {vdd}
-Vcm cm 0 {vdd/2}
 
-* BIAS LINES
-Ipb pb 0 100n
-Xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Inb vdd nb 100n
-Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Bpc pc 0 v=v(pb)-0.25
+* BIAS BLOCK
+Ibias 0 ibias 100n
+Ren vdd en 1k
+Xbias ibias en vcm rst_n pb pc nb vdd 0 bias
+Cw_vcm vcm 0 50f
+Cw_pb pb 0 50f
+Cw_pc pc 0 50f
+Cw_nb nb 0 50f
 
 * CELL INTO A NOISELESS LOAD
+* The input source and the loads return to a follower of VCM, so that the VCM line
+* carries no signal current.
+Ecm cm 0 vcm 0 1
 Vtune vtune 0 0.2
 Vip inp cm dc 0 ac 1
 Ein inn cm inp cm -1
-Xrep cm cm vtune vbp pb pc vdd 0 cm_replica
+Xrep vcm vcm vtune vbp pb pc vdd 0 cm_replica
 Xdut inp inn outp outn vtune vbp pb pc vdd 0 gm_cell
 Rp outp cm 1meg noisy=0
 Rn outn cm 1meg noisy=0

@@ -1,27 +1,35 @@
 tune lock from displaced initial conditions, 10 kHz range
 .param fref=10k tper={1/fref} rngv={vdd}
 
-* SUPPLIES AND BENCH BIAS
+* SUPPLY AND BIAS BLOCK
 Vdd vdd 0 {vdd}
-Vbias vbias 0 {vdd}
-Vcm_src vcm_src 0 {vdd/2}
-Rcm vcm_src vcm 1Meg
-Ccm vcm 0 4p
-Inb vbias nb 100n
-Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Ipb pb 0 100n
-Xpb pb pb vbias vbias sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Bpc pc 0 v=v(pb)-0.25
+Ibias 0 ibias 100n
+Ren vdd en 1k
+Xbias ibias en vcm rst_n pb pc nb vdd 0 bias
+Cw_vcm vcm 0 50f
+Cw_pb pb 0 50f
+Cw_pc pc 0 50f
+Cw_nb nb 0 50f
 
 * REFERENCE THROUGH THE SOURCE IMPEDANCE
 Vref ref_src 0 dc 0.9 sin(0.9 0.1 {fref})
 Rref ref_src ref 10k
 
 * SEQUENCER: RESET 5 CYCLES, FAST 12, THEN TRACKING
-Vreset reset 0 pwl(0 {vdd} {5*tper} {vdd} {5*tper+20n} 0)
-Vfast fast 0 pwl(0 0 {5*tper} 0 {5*tper+20n} {vdd} {17*tper} {vdd} {17*tper+20n} 0)
-Vrng rng 0 {rngv}
-Vrng_b rng_b 0 {vdd-rngv}
+Vreset reset_in 0 pwl(0 {vdd} {5*tper} {vdd} {5*tper+2n} 0)
+Vfast fast_in 0 pwl(0 0 {5*tper} 0 {5*tper+2n} {vdd} {17*tper} {vdd} {17*tper+2n} 0)
+Vrng rng_in 0 {rngv}
+Vrng_b rng_b_in 0 {vdd-rngv}
+
+* LOGIC DRIVERS, AS IN THE SEQUENCER
+Xreset reset_in 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
+Xfast fast_in 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
+Xrng rng_in 0 0 vdd vdd rng sky130_fd_sc_hd__buf_2
+Xrng_b rng_b_in 0 0 vdd vdd rng_b sky130_fd_sc_hd__buf_2
+Cw_reset reset 0 10f
+Cw_fast fast 0 10f
+Cw_rng rng 0 30f
+Cw_rng_b rng_b 0 30f
 
 * VTUNE LOAD: 22 AMPLIFIER INPUTS AND WIRE
 Cload vtune 0 3p
