@@ -43,6 +43,9 @@ Vhighn midn 0 dc 0.9 sin(0.9 -0.05 {{2*fref}})
 Rinp sourcep inp 20k
 Rinn sourcen inn 20k
 
+* SEQUENCER RTL
+.model control_rtl d_cosim simulation="ivlng" sim_args=["{root}/build/logic/control_cosim.vvp"]
+
 Xdut inp inn outp outn ref ibias range en ready vdd 0 tarlin
 Cloadp outp 0 2p
 Cloadn outn 0 2p
@@ -124,15 +127,6 @@ def run(folder, name, text):
     return len(reversals)
 
 
-def local_cells(folder, cells):
-    """The cells with the project's root in place of $ROOT, which the sequencer's
-    d_cosim model uses to find its compiled RTL."""
-    text = Path(cells).read_text()
-    local = folder / "cells_local.spice"
-    local.write_text(text.replace("$ROOT", str(ROOT)))
-    return local
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--fref", type=float, required=True)
@@ -140,7 +134,7 @@ def main():
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
-    cells = local_cells(folder, os.environ["SIGNOFF_NETLIST"])
+    cells = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     fref = args.fref
     ten_k = fref > 3000
@@ -149,7 +143,7 @@ def main():
     # TUNING FROM EN
     stop = ENABLE + CYCLES / fref
     reversals = run(folder, "transient", TRANSIENT.format(
-        header=header, cells=cells, fref=fref, range_level="{vdd}" if ten_k else "0",
+        header=header, cells=cells, root=ROOT, fref=fref, range_level="{vdd}" if ten_k else "0",
         enable=f"{ENABLE:.6g}", enable_top=f"{ENABLE + 100e-9:.6g}",
         step=f"{1 / (fref * STEPS_PER_CYCLE):.6g}", stop=f"{stop:.6g}"))
     tran = measure.read_table(folder / "filter_tran.txt",

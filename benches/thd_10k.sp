@@ -14,6 +14,9 @@ Vsignaln sourcen 0 dc 0.9 sin(0.9 -0.1 2k)
 Rinp sourcep inp 20k
 Rinn sourcen inn 20k
 
+* SEQUENCER RTL
+.model control_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/control_cosim.vvp"]
+
 Xdut inp inn outp outn ref ibias range en ready vdd 0 tarlin
 Cloadp outp 0 2p
 Cloadn outn 0 2p

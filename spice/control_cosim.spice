@@ -1,8 +1,3 @@
-* The sequencer in the whole-circuit benches: rtl/control.sv run by Icarus through
-* ngspice's d_cosim, inside rtl/sim/control_cosim.sv. The kit-cell netlist of the same
-* RTL (build/control_cells.spice) loses its state inside the whole-circuit transient
-* (see the design failures), so it is judged alone by the control_tran bench.
-* `make logic` compiles build/logic/control_cosim.vvp from source.
 .subckt control REFCLK RST_N RANGE RNG RNG_B RESET FAST READY VDD VSS
 
 * INPUTS
@@ -12,8 +7,9 @@ Ain [REFCLK RST_N RANGE] [refclk_d rst_n_d range_d] control_in
 
 * SEQUENCER
 * rng and reset leave the wrapper inverted, because every d_cosim output starts at 0.
+* Each whole-circuit deck defines the model control_rtl, because the path of the
+* compiled RTL is the project's root, which signoff gives to decks and not to cells.
 Aseq [refclk_d rst_n_d range_d] [~rng_d rng_b_d ~reset_d fast_d ready_d] control_rtl
-.model control_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/control_cosim.vvp"]
 
 * OUTPUTS
 * The bridge makes ideal levels; a kit driver cell gives the analog blocks a real
