@@ -59,8 +59,9 @@ Tuning loop
 - **VTUNE step of -15 mV leaving FAST** from gate charge of the gear switches.
   A 0.29 pF cap driven at that edge returns the charge.
 - **1 kHz range locked 10% low,** because the fixed parasitics do not scale
-  with the bank. Bank units are 13% larger than the main unit. About 5%
-  remains and is not explained yet.
+  with the bank. The replica's bank units are larger than its main unit, 21%
+  since the whole circuit was tuned, which brings the 1 kHz lock within 1 mV
+  of VTUNE of the 10 kHz lock at tt.
 - **REF comparator stuck after power-up.** Its input was biased from VCM
   through a PMOS pseudo-resistor. VCM rises with the supply while REF is
   already at 0.9 V, and the offset left behind was larger than the REF
@@ -170,4 +171,14 @@ Benches
   measurement code refused the whole table, so that sample gave no figure.
   ``read_table`` now takes the time column's name, drops a row that repeats
   the time before it (keeping the later one) and still refuses a time that
-  runs backwards; two tests hold both.
+  runs backwards; two tests hold both.- **Compiled RTL not found.** signoff gives the project's root to a deck as
+  ``$ROOT`` but not to the cells it includes, so a ``d_cosim`` model inside
+  the ``control`` subcircuit looked for ``$root/build/...``. Each
+  whole-circuit deck now defines the model ``control_rtl`` itself.
+- **Shim time-reversal lines.** When ngspice rejects a time point after the
+  Verilog has advanced past it, the Icarus shim prints "Error: time
+  reversal". The sequence it produces stays right, because the RTL moves only
+  at its clock and reset edges. The whole-filter bench counts these lines
+  (``cosim_reversals``) and fails on any other error line. A plain deck
+  cannot set them aside, and 3 of the 10 mismatch samples of ``thd_10k`` give
+  no figure for that reason.
