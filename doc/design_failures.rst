@@ -57,7 +57,8 @@ Tuning loop
   between the mirror diode and VTUNE. The mirror is a stack of four lvt
   devices with the output side 2.5% wider.
 - **VTUNE step of -15 mV leaving FAST** from gate charge of the gear switches.
-  A 0.29 pF cap driven at that edge returns the charge.
+  A cap driven at that edge returns the charge. It is 0.34 pF since the
+  integrator pairs doubled, which leaves a step of a few mV in both ranges.
 - **1 kHz range locked 10% low,** because the fixed parasitics do not scale
   with the bank. The replica's bank units are larger than its main unit, 21%
   since the whole circuit was tuned, which brings the 1 kHz lock within 1 mV
@@ -160,9 +161,9 @@ Benches
   power-down needed gmin stepping on the default solver, and the AC copy of the
   filter doubled the device evaluations during the transient. The transient
   now runs with KLU on the whole circuit alone, and the AC and noise copy is a
-  second deck in the same run folder. A run still takes far longer than the
-  3 minutes aimed at (see the README), so the whole-circuit benches run 48
-  reference cycles at 12 time steps a cycle at most, not 96.
+  second deck in the same run folder. With the sequencer as RTL a 48-cycle
+  transient takes about 2.5 minutes at 10 kHz and 1.6 minutes at 1 kHz, with
+  at least 12 time steps a cycle.
 - **Loop broken at VBP read as positive feedback.** Breaking the VBP line of a
   B node also broke the CMFF path that cancels the A-to-B common-mode
   transfer. The common-mode loops are now broken inside the CMFB mirror.

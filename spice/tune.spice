@@ -171,7 +171,7 @@ XM112 ota_out_3 ota_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20.5 L=20 ad=5.
 XC13 VTUNE VSS sky130_fd_pr__cap_mim_m3_1 W=102 L=102 $ integrating capacitor
 * Leaving FAST drops the mirror and tail gate voltages, and their charge would pull
 * VTUNE down by tens of mV. The rising fast_b returns the same charge.
-XC14 fast_b VTUNE sky130_fd_pr__cap_mim_m3_1 W=14.3 L=14.3 $ gear step compensation, 0.41 pF
+XC14 fast_b VTUNE sky130_fd_pr__cap_mim_m3_1 W=13 L=13 $ gear step compensation, 0.34 pF
 
 * GEAR BIAS
 XM113 gear_gate gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=4.76 L=20 ad=1.3804 as=1.3804 pd=10.1 ps=10.1 $ gear reference

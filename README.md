@@ -19,26 +19,26 @@ Every block is hand-written SPICE on the PDK's nfet_01v8, nfet_01v8_lvt, pfet_01
 
 This is a first cut. Every block is transistors, the whole circuit runs with the sequencer counting, and at the typical corner the tuning loop locks both ranges within 5% of the cutoff. Over the corners the lock point still moves by up to 23%.
 
-The figures below are from the schematic (no layout exists yet). The whole-circuit rows at tt come from `signoff sim signoff/tarlin.toml BENCH --corner tt --samples 0` of each bench on commit 6495961, and the ss_cold and ff_hot columns from the same command at those corners on clean clones of the same commit (the bench fix of the next commit changes no circuit). Of the mismatch rows only `integrator_offset` and `thd_10k_mismatch` were rerun for this table: 7 of 10 THD samples give -54.2 to -45.5 dB, and 3 give no figure, because the Icarus shim prints a time-reversal error line that voids a deck run. The full `signoff run` of CI judges every row, corner and sample; rows that miss stand in `signoff/pending` with their reasons.
+The figures below are from the schematic (no layout exists yet). The whole-circuit rows at tt come from `signoff sim signoff/tarlin.toml BENCH --corner tt --samples 0` of each bench on the final commit, and the ss_cold and ff_hot columns from the same command at those corners on clean clones with the same circuit. The `loops`, `thd_10k`, `startup` and block-bench figures come from the same command on commit 6495961, whose circuit differs only in that capacitor (0.41 pF against 0.34 pF), which moves VTUNE only when FAST ends. Of the mismatch rows only `integrator_offset` and `thd_10k_mismatch` were rerun for this table: 7 of 10 THD samples give -54.2 to -45.5 dB, and 3 give no figure, because the Icarus shim prints a time-reversal error line that voids a deck run. The full `signoff run` of CI judges every row, corner and sample; rows that miss stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_10k_typical | min -2 max 2 dB | -1.05 | (tt row) | (tt row) |
-| function_10k | min -2 max 2 dB | -1.05 | -3.02 | -2.95 |
-| function_1k_typical | min -2 max 2 dB | -1.21 | (tt row) | (tt row) |
-| function_1k | min -2 max 2 dB | -1.21 | -1.98 | -8.41 |
-| cutoff_10k | min -5 max 5 % | -2.20 | -9.21 | -6.13 |
-| cutoff_1k | min -5 max 5 % | -3.42 | -4.90 | -22.8 |
-| magnitude_10k | max 0.5 dB | 0.057 | 0.081 | 0.099 |
-| magnitude_1k | max 0.5 dB | 0.058 | 0.059 | 0.077 |
-| group_delay_10k | max 5 % | 0.92 | 0.87 | 2.54 |
-| group_delay_1k | max 5 % | 0.68 | 0.59 | 0.65 |
-| noise_10k | max 150 uV | 223 | 167 | 320 |
-| power_10k | max 50 uW | 41.5 | 34.1 | 46.9 |
-| power_1k | max 50 uW | 41.1 | 34.3 | 42.9 |
-| settle_10k | max 40 cycles | 37 | 30 | 38 |
-| settle_1k | max 40 cycles | 42 | 36 | 45 |
-| reset_length | min 4 max 6 cycles | 4.65 | 4.46 | 4.80 |
+| function_10k_typical | min -2 max 2 dB | -1.13 | (tt row) | (tt row) |
+| function_10k | min -2 max 2 dB | -1.13 | -3.00 | -3.23 |
+| function_1k_typical | min -2 max 2 dB | -1.52 | (tt row) | (tt row) |
+| function_1k | min -2 max 2 dB | -1.52 | -1.99 | -8.72 |
+| cutoff_10k | min -5 max 5 % | -2.38 | -9.20 | -6.82 |
+| cutoff_1k | min -5 max 5 % | -4.18 | -4.92 | -23.4 |
+| magnitude_10k | max 0.5 dB | 0.057 | 0.081 | 0.101 |
+| magnitude_1k | max 0.5 dB | 0.058 | 0.059 | 0.078 |
+| group_delay_10k | max 5 % | 0.93 | 0.87 | 2.59 |
+| group_delay_1k | max 5 % | 0.67 | 0.59 | 0.65 |
+| noise_10k | max 150 uV | 223 | 167 | 323 |
+| power_10k | max 50 uW | 41.5 | 34.1 | 46.7 |
+| power_1k | max 50 uW | 40.9 | 34.3 | 42.7 |
+| settle_10k | max 40 cycles | 33 | 29 | 32 |
+| settle_1k | max 40 cycles | 40 | 35 | 45 |
+| reset_length | min 4 max 6 cycles | 4.66 | 4.45 | 4.80 |
 | thd_10k | max -40 dB | -56.2 | -46.6 | -54.6 |
 | phase_margin_regulation | min 55 deg | 58.7 | 63.1 | 56.6 |
 | phase_margin_common_mode | min 55 deg | 167 | 167 | 168 |
@@ -50,10 +50,11 @@ The figures below are from the schematic (no layout exists yet). The whole-circu
 | startup_common_mode | max 20 mV | no figure | 17.8 | |
 | startup_preset | min 0.17 max 0.23 V | no figure | 0.059 | |
 | device_operating_points | max 0 | 0 | 0 | 0 |
+| sequencer_cells_fast, after a RANGE change | min 11.5 max 12.5 cycles | 12 | 12 | 11 |
 
-An empty cell was not run for this table. The `startup` deck gives no figure at tt, because the Icarus shim printed a time-reversal error line that voids a plain deck run. The 1 kHz figures at ff_hot are the worst of the lock: VTUNE ends at 0.167 V there against 0.194 V at tt.
+An empty cell was not run for this table. The `startup` deck gives no figure at tt, because the Icarus shim printed a time-reversal error line that voids a plain deck run. The 1 kHz figures at ff_hot are the worst of the lock: VTUNE ends at 0.166 V there against 0.192 V at tt.
 
-The response of the filter copy held at the VTUNE that each tt run ended on, and VTUNE from EN, which shows RESET with VTUNE at its preset, FAST for 12 cycles and then tracking (same tt runs):
+The response of the filter copy held at the VTUNE that each tt run ended on, and VTUNE from EN, which shows RESET with VTUNE at its preset, FAST for 12 cycles and then tracking (the tt runs of commit 6495961):
 
 ![Differential response against the prototype](doc/plots/response.png)
 
@@ -80,13 +81,13 @@ The buffer alone adds 24 uV rms (differential, 1 Hz to 20 kHz).
 | bias (with the VCM follower) | 0.63 |
 | control (kit cells, logic at 10 kHz) | 0.004 |
 
-One whole-circuit transient of 48 reference cycles took about 2.5 minutes (10 kHz) and 1.6 minutes (1 kHz) of wall time on one thread each, while other runs shared the 8 cores.
+One whole-circuit transient of 48 reference cycles took about 2.5 minutes (10 kHz) and 1.6 minutes (1 kHz) of wall time on one thread each, while other runs shared the 8 cores (tt runs of commit 6495961).
 
 ## Known limits of this cut
 
 - **Lock over corners.** The restore bias of the tune block is unbalanced (its nfet diode takes about seven times the current of its pfet partner), so nodes that carry a swing rectify and the replica inputs sit 2 to 3 mV apart at lock. With the detector offsets this moves the lock point over the corners: the 10 kHz cutoff is -9.2% at ss_cold and -6.1% at ff_hot, and the 1 kHz cutoff -22.8% at ff_hot. The replica capacitor is sized so that tt is centred.
 - **Lock over mismatch.** The replica input is divided to 41 mV, so each mV of detector or restore offset is worth about 2.4% of cutoff, and the lock spreads by several percent over mismatch samples. The replica's common-mode share at f_ref is 18.6% against 0.5%.
-- **1 kHz settling.** FAST ends some mV away from the tracking lock point, and tracking closes slowly, so `settle_1k` reads 42 cycles at tt.
+- **1 kHz settling.** The 1 kHz tracking lock point lies a few mV below where FAST leaves VTUNE, and tracking closes slowly, so `settle_1k` reads 40 cycles at tt and 45 at ff_hot.
 - **Noise.** The regulation amplifiers' flicker noise dominates, and the 10 kHz noise is 223 uV against 150 uV.
 - **Co-simulation.** ngspice lowercases the path of the compiled RTL in the `d_cosim` model, so the project must sit at a path without capital letters.
 - **Not built yet:** the Verilog-A model, READY's REF and VTUNE monitors, the sequencer's self-checking bench around the model and its OpenROAD flow, the layout of the first biquad, and the remaining planted faults.
@@ -132,7 +133,7 @@ Run the whole filter at the typical corner in both ranges, print its figures and
 
     make run
 
-Run the tests (pytest, the logic bench, then `signoff run` on every row; about 75 minutes on 8 cores):
+Run the tests (pytest, the logic bench, then `signoff run` on every row; about 21 minutes on 8 cores):
 
     make test
 
