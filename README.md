@@ -19,7 +19,7 @@ Every block is hand-written SPICE on the PDK's nfet_01v8, nfet_01v8_lvt, pfet_01
 
 This is a first cut. Every block is transistors, the whole circuit runs with the sequencer counting, and at the typical corner the tuning loop locks both ranges within 5% of the cutoff. Over the corners the lock point still moves by up to 23%.
 
-The figures below are from the schematic (no layout exists yet). The whole-circuit rows at tt come from `signoff sim signoff/tarlin.toml BENCH --corner tt --samples 0` of each bench on the final commit, and the ss_cold and ff_hot columns from the same command at those corners on clean clones with the same circuit. The `loops`, `thd_10k`, `startup` and block-bench figures come from the same command on commit 6495961, whose circuit differs only in that capacitor (0.41 pF against 0.34 pF), which moves VTUNE only when FAST ends. Of the mismatch rows only `integrator_offset` and `thd_10k_mismatch` were rerun for this table: 7 of 10 THD samples give -54.2 to -45.5 dB, and 3 give no figure, because the Icarus shim prints a time-reversal error line that voids a deck run. The full `signoff run` of CI judges every row, corner and sample; rows that miss stand in `signoff/pending` with their reasons.
+The figures below are from the schematic (no layout exists yet). The whole-circuit rows at tt come from `signoff sim signoff/tarlin.toml BENCH --corner tt --samples 0` of each bench on the final commit, and the ss_cold and ff_hot columns from the same command at those corners on clean clones with the same circuit. The `loops`, `thd_10k`, `startup` and block-bench figures come from the same command on commit 6495961, whose circuit differs only in that capacitor (0.41 pF against 0.34 pF), which moves VTUNE only when FAST ends. The `thd_10k`, `startup`, `integrator_offset`, `replica_common_mode` and `thd_10k_mismatch` figures, and the worst-of-three figures, come from the clean-clone `.ci/run` of commit 3f88a6f (SIGNOFF OPEN, 21 minutes on 8 cores), which judged every row, corner and sample; the whole-circuit figures in the table agree with it. The full `signoff run` of CI judges every row, corner and sample; rows that miss stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -39,20 +39,21 @@ The figures below are from the schematic (no layout exists yet). The whole-circu
 | settle_10k | max 40 cycles | 33 | 29 | 32 |
 | settle_1k | max 40 cycles | 40 | 35 | 45 |
 | reset_length | min 4 max 6 cycles | 4.66 | 4.45 | 4.80 |
-| thd_10k | max -40 dB | -56.2 | -46.6 | -54.6 |
+| thd_10k | max -40 dB | -62.5 | -47.6 (worst of three) | |
 | phase_margin_regulation | min 55 deg | 58.7 | 63.1 | 56.6 |
 | phase_margin_common_mode | min 55 deg | 167 | 167 | 168 |
 | regulation_gain_10k | min 100 | 130 | 129 | 123 |
-| replica_common_mode | max 0.5 % | 18.6 | | |
-| integrator_offset | max 0.4 mV | sigma 0.349 over 10 samples | | |
+| replica_common_mode | max 0.5 % | 18.6 | 49.2 (worst of three) | |
+| integrator_offset | max 0.4 mV | sigma 0.361 over 10 samples | | |
 | buffer_linearity | max -60 dB | -93.5 | | |
-| startup_settle | max 40 cycles | no figure | 31 | |
-| startup_common_mode | max 20 mV | no figure | 17.8 | |
-| startup_preset | min 0.17 max 0.23 V | no figure | 0.059 | |
+| startup_settle | max 40 cycles | 33 | 30 to 34 over the three corners | |
+| startup_common_mode | max 20 mV | 7.07 | 17.8 | |
+| startup_preset | min 0.17 max 0.23 V | 0.058 | 0.056 | |
+| thd_10k_mismatch | max -40 dB | -56.9 to -44.4 over 10 samples | | |
 | device_operating_points | max 0 | 0 | 0 | 0 |
 | sequencer_cells_fast, after a RANGE change | min 11.5 max 12.5 cycles | 12 | 12 | 11 |
 
-An empty cell was not run for this table. The `startup` deck gives no figure at tt, because the Icarus shim printed a time-reversal error line that voids a plain deck run. The 1 kHz figures at ff_hot are the worst of the lock: VTUNE ends at 0.166 V there against 0.192 V at tt.
+An empty cell was not run for this table. The 1 kHz figures at ff_hot are the worst of the lock: VTUNE ends at 0.166 V there against 0.192 V at tt.
 
 The response of the filter copy held at the VTUNE that each tt run ended on, and VTUNE from EN, which shows RESET with VTUNE at its preset, FAST for 12 cycles and then tracking (the tt runs of commit 6495961):
 
