@@ -181,5 +181,6 @@ Benches
   reversal". The sequence it produces stays right, because the RTL moves only
   at its clock and reset edges. The whole-filter bench counts these lines
   (``cosim_reversals``) and fails on any other error line. A plain deck
-  cannot set them aside, and 3 of the 10 mismatch samples of ``thd_10k`` give
-  no figure for that reason.
+  cannot set them aside, so 3 of the 10 mismatch samples of ``thd_10k`` and
+  the tt run of ``startup`` gave no figure. Those decks now run through
+  ``benches/cosim_deck.py``, which applies the same rule.
