@@ -94,6 +94,10 @@ Tuning loop
     several MOhm), and that ripple alone moved the lock point by 10 mV of
     VTUNE.
 
+  The figures of this entry and the next come from scratch copies of the
+  ``filter_10k`` and ``tune_lock`` decks at tt with more nodes saved, and from
+  one operating point of the whole circuit at tt (not committed).
+
   The restore bias is unbalanced (the next entry), so a few mV of DC remain
   between the replica inputs. The replica capacitor was then sized so that
   the whole circuit centres the cutoff at tt.
