@@ -63,7 +63,9 @@ def main():
     blocks = netlist.subcircuits(Path(cells_path).read_text())
     probes = (netlist.break_gate_net(blocks["gm_cell"], "GP", "gm_cell_probe")
               + netlist.break_gate_net(blocks["cm_control_core"], "GR", "replica_core_probe")
-              + netlist.rename_instance_net(blocks["cm_control"], "FS", "cm_control_probe", "XMFO")
+              + netlist.rename_instance_net(blocks["cm_detector"], "FS", "cm_detector_probe", "XMFO")
+              + netlist.retarget_instance(blocks["cm_control"], "cm_control_probe", "Xdetector", "cm_detector_probe",
+                                          ["FS", "FS_load"])
               + netlist.retarget_instance(blocks["biquad_1"], "biquad_1_probe", "Xcontrol_b", "cm_control_probe",
                                           ["FS", "FS_load"])
               + netlist.retarget_instance(blocks["biquad_2"], "biquad_2_probe", "Xcontrol_b", "cm_control_probe",

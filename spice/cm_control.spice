@@ -35,7 +35,12 @@ Xcore SP SN VTUNE VBP SR PB PC VDD VSS cm_control_core
 
 .subckt cm_control SP SN OUTP OUTN VCM VTUNE VBP PB PC NB VDD VSS
 Xcore SP SN VTUNE VBP SR PB PC VDD VSS cm_control_core
+Xdetector OUTP OUTN VCM SR NB PC VDD VSS cm_detector
+.ends cm_control
 
+* CMFB detector: compares the node common mode with VCM and returns the difference
+* to the replica diode at SR.
+.subckt cm_detector OUTP OUTN VCM SR NB PC VDD VSS
 * CMFB DETECTOR
 XMTF1 TF NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NB unit, three give 0.3 uA
 XMTF2 TF NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated NB unit
@@ -61,4 +66,4 @@ XMFO SR FS VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 * WIRING
 Cw_FS FS VSS 5f $ wire estimate
 Cw_TF TF VSS 5f $ wire estimate
-.ends cm_control
+.ends cm_detector
