@@ -60,9 +60,9 @@ Tuning loop
   A cap driven at that edge returns the charge. It is 0.34 pF since the
   integrator pairs doubled, which leaves a step of a few mV in both ranges.
 - **1 kHz range locked 10% low,** because the fixed parasitics do not scale
-  with the bank. The replica's bank units are larger than its main unit, 21%
-  since the whole circuit was tuned, which brings the 1 kHz lock within 1 mV
-  of VTUNE of the 10 kHz lock at tt.
+  with the bank. The replica's bank units are larger than its main unit, 17%
+  since the replica input restore changed, which brings the 1 kHz lock within
+  1.5 mV of VTUNE of the 10 kHz lock in the whole circuit at tt.
 - **REF comparator stuck after power-up.** Its input was biased from VCM
   through a PMOS pseudo-resistor. VCM rises with the supply while REF is
   already at 0.9 V, and the offset left behind was larger than the REF
@@ -84,8 +84,9 @@ Tuning loop
   a false amplitude. The tune block bench had not shown it, because its ideal
   RESET fell at a zero crossing. Three changes mend it:
 
-  * REPLICA_IN and replica_ref restore to VCM like the detector inputs, so
-    any step decays within a few cycles;
+  * REPLICA_IN and replica_ref restore actively, so any step decays within
+    a few cycles (first through chains to VCM like the detector inputs, now
+    REPLICA_IN through its own pair, see below);
   * the comparator coupling and its reference capacitor grew to 8 pF, which
     moves the restore corner to an eighth of f_ref and the release close to
     the zero crossing, so FAST starts without the step;
@@ -98,18 +99,49 @@ Tuning loop
   ``filter_10k`` and ``tune_lock`` decks at tt with more nodes saved, and from
   one operating point of the whole circuit at tt (not committed).
 
-  The restore bias is unbalanced (the next entry), so a few mV of DC remain
-  between the replica inputs. The replica capacitor was then sized so that
-  the whole circuit centres the cutoff at tt.
-- **Restore bias unbalanced (open).** The restore bias mirrors take W 0.5
-  outputs from W 4.76 diodes, and the narrow pfet has a lower threshold, so
-  the nfet restore diode takes about 14 nA where a tenth of 20 nA was meant.
-  Its pfet partner sits about 4 mV above ground with its sink in triode, so
-  it takes only 2 nA. The nfet chains are therefore several times stronger
-  than the pfet chains, and a node with a swing on it rectifies: REPLICA_IN
-  sits 2 to 3 mV above replica_ref at lock, and the detector inputs shift
-  alike. The pfet diode has no headroom at VCM with pfet_01v8, so the fix
-  needs another bias arrangement. It is not made yet.
+  The restore bias was unbalanced (the next entry), so a few mV of DC
+  remained between the replica inputs until the replica input got its own
+  restore.
+- **Replica input rectified by its restore.** The restore bias mirrors take
+  W 0.5 outputs from W 4.76 diodes, and the narrow pfet has a lower
+  threshold, so the nfet restore diode takes about 14 nA where a tenth of
+  20 nA was meant. Its pfet partner sits 4 mV above ground with its sink in
+  triode, so it takes only 2 nA. A gate-biased chain conducts as
+  I0 (1 - exp(-v/UT)), so with the nfet half several times stronger the REF
+  swing across the REPLICA_IN chain was rectified. REPLICA_IN sat 3.2 mV
+  above replica_ref at tt and 5.7 mV at ss_cold, and the replica's DC gain of
+  12 made that 74 mV and 176 mV of differential output offset. The common-mode
+  detector, driven that far off balance, turned the differential swing into
+  common mode: OUTP carried 58 mV against 18 mV on OUTN at ss_cold, and the
+  replica's common mode was 18.6% of its input at tt and 49% at ss_cold. The
+  pfet half cannot be balanced, because at ss the pfet gate would have to sit
+  below ground. REPLICA_IN now restores to replica_ref through a 10 nA
+  differential pair (1 nA at 1 kHz), whose tanh is odd and leaves no such
+  offset; its REF current comes from the supplies, not from VCM. The
+  detector inputs keep their chains, because all three carry the same swing
+  at lock and shift alike.
+- **VCM ripple from the restores.** The REF-carrying restores put about
+  12 nA at f_ref into VCM, which the follower's 220 kOhm turned into 2.6 mV.
+  The comparator restore (7.8 nA) now returns to clock_ref and REPLICA_IN has
+  its pair, which leaves 0.6 mV at 40 mV of replica input (1.1 mV at 80 mV).
+  The replica's common-mode detector now reads a copy of VCM behind sixteen
+  restore devices and 5 pF, so the ripple stays off the replica outputs.
+- **Replica common mode (open).** What remains of the replica's common mode
+  tracks the differential DC offset at its output: at 80 mV of input it moves
+  by about 0.3% of the input per mV of output offset, and the pair's
+  systematic offset of -0.4 mV (-1.0 mV at ss_cold) gives 16 mV of output
+  offset and 3.3%. Three detectors in parallel made it worse (3.9%); one
+  detector with three times the tail current brought it to 0.56%. The loops
+  bench puts the replica's common-mode loop gain near 1 at 10 kHz, so the
+  detector barely suppresses what the offset converts. The detectors average
+  OUTP and OUTN, so this common mode moves the lock only in second order.
+
+  The figures of these three entries come from scratch copies of the
+  ``tune_lock`` deck at tt, ss_cold and ff_hot with more nodes saved, on the
+  schematic (not committed).
+- **Replica swing restored to 80 mV.** The 6 pF divider on REPLICA_IN was
+  removed and the coupling grew to 14.5 pF, so each mV of detector or
+  integrator offset is worth half as much cutoff as at 41 mV.
 
 Bias and sequencer
 ------------------

@@ -38,24 +38,36 @@ XM25 gear_step_a FAST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as
 XM26 gear_step short gear_step_a VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate
 
 * REF COUPLING
-XC2 REF REPLICA_IN sky130_fd_pr__cap_mim_m3_1 W=57 L=57 $ 6.5 pF coupling
-* The divider keeps the replica swing inside the cell's 100 mV of upper headroom.
-XC3 REPLICA_IN VSS sky130_fd_pr__cap_mim_m3_1 W=55 L=55 $ 6 pF divider
+XC2 REF REPLICA_IN sky130_fd_pr__cap_mim_m3_1 W=85 L=85 $ 14.5 pF coupling against about 3.7 pF of gates, 80 mV of replica input
 * The clamps release REPLICA_IN at a REFCLK edge, where REF is not at its mean, and the
-* replica turns the step left on its input into 12 times as much output offset. A restore
-* like the sense nodes' takes that step out within a few cycles.
-XMRIN1 REPLICA_IN restore_n replica_in_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
-XMRIN2 replica_in_rn_1 restore_n replica_in_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
-XMRIN3 replica_in_rn_2 restore_n replica_in_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
-XMRIN4 replica_in_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
-XMRIP1 REPLICA_IN restore_p replica_in_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
-XMRIP2 replica_in_rp_1 restore_p replica_in_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
-XMRIP3 replica_in_rp_2 restore_p replica_in_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
-XMRIP4 replica_in_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+* replica turns the step left on its input into 12 times as much output offset. A
+* transconductor restores REPLICA_IN to replica_ref within about 1.5 cycles. A chain to
+* VCM would rectify the REF swing across it: its n and p halves cannot carry equal
+* currents at VCM (the pfet gate would need to sit below ground at ss), and the 3 to 6 mV
+* it left on REPLICA_IN became 40 to 180 mV of replica output offset. The differential
+* pair's tanh is odd, so it leaves no such offset, and its REF current comes from the
+* supplies, not from VCM.
+XMRO1 replica_mirror replica_ref restore_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restore pair, 80 um2 for a sub-mV offset
+XMRO2 REPLICA_IN REPLICA_IN restore_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restore pair, output side senses its own node
+XMRO3 replica_mirror replica_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode, 80 um2 for a sub-mV offset
+XMRO4 REPLICA_IN replica_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
+XMRO5 restore_tail RNG restore_tail_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XMRO6 restore_tail_a NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 10 nA, 10 kHz: gm 0.14 uS against 15 pF
+XMRO7 restore_tail RNG_B restore_tail_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XMRO8 restore_tail_c NB restore_tail_c1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
+XMRO9 restore_tail_c1 NB restore_tail_c2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
+XMRO10 restore_tail_c2 NB restore_tail_c3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
+XMRO11 restore_tail_c3 NB restore_tail_c4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
+XMRO12 restore_tail_c4 NB restore_tail_c5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
+XMRO13 restore_tail_c5 NB restore_tail_c6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
+XMRO14 restore_tail_c6 NB restore_tail_c7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
+XMRO15 restore_tail_c7 NB restore_tail_c8 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
+XMRO16 restore_tail_c8 NB restore_tail_c9 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
+XMRO17 restore_tail_c9 NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
 XM29 REPLICA_IN RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, low on-resistance for the REF current
 XM30 REPLICA_IN reset_b VCM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, low on-resistance for the REF current
 
-XC4 replica_ref VSS sky130_fd_pr__cap_mim_m3_1 W=77.5 L=77.5 $ 12 pF, matches the input coupling and divider
+XC4 replica_ref VSS sky130_fd_pr__cap_mim_m3_1 W=77.5 L=77.5 $ 12 pF, keeps VCM ripple off the replica's quiet input
 XMRRN1 replica_ref restore_n replica_ref_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the replica input
 XMRRN2 replica_ref_rn_1 restore_n replica_ref_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the replica input
 XMRRN3 replica_ref_rn_2 restore_n replica_ref_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same restore as the replica input
@@ -106,21 +118,32 @@ XM64 sense_ref reset_b VCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 a
 * shifts of the replica common mode and of REPLICA_IN with VTUNE would read as amplitude.
 * The restore follows RNG only. Raising it in FAST loads the replica outputs and REPLICA_IN
 * unequally and moves the fast lock point by 4%.
-XM65 range_gate range_gate VDD VDD sky130_fd_pr__pfet_01v8 W=4.76 L=20 ad=1.3804 as=1.3804 pd=10.1 ps=10.1 $ range reference
-XM66 range_gate RNG range_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XM67 range_a NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 nA, 10 kHz
-XM68 range_gate RNG_B range_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XM69 range_c NB range_c_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz
-XM70 range_c_1 NB range_c_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz
-XM71 range_c_2 NB range_c_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz
-XM72 range_c_3 NB range_c_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz
-XM72A range_c_4 NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz
-XM73 range_leak range_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restore sink reference
-XM74 range_leak range_leak VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ restore sink diode
-XM75 restore_n range_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restore bias, a tenth of the range current
+* The restore current comes straight from NB units and is mirrored only between devices of
+* one size. Mirrors from a W 4.76 diode to W 0.5 outputs gave 14 nA where 2 were meant, and
+* a 1 kHz current only 6 times lower at ff_hot, so the 1 kHz sense nodes lost 45% of their
+* swing to the restore and the 1 kHz range locked 8% low there.
+XM65 restore_ref restore_ref VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restore reference diode, same size as its mirrors
+XM66 restore_ref RNG restore_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XM67 restore_a NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 10 nA, 10 kHz
+XM68 restore_ref RNG_B restore_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XM69_1 restore_c NB restore_c_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
+XM69_2 restore_c_1 NB restore_c_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
+XM69_3 restore_c_2 NB restore_c_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
+XM69_4 restore_c_3 NB restore_c_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
+XM69_5 restore_c_4 NB restore_c_5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
+XM69_6 restore_c_5 NB restore_c_6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
+XM69_7 restore_c_6 NB restore_c_7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
+XM69_8 restore_c_7 NB restore_c_8 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
+XM69_9 restore_c_8 NB restore_c_9 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
+XM69_10 restore_c_9 NB restore_c_10 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
+XM69_11 restore_c_10 NB restore_c_11 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
+XM69_12 restore_c_11 NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
+XM73 restore_sink restore_ref VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror 1:1
+XM74 restore_sink restore_sink VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ restore sink diode
+XM75 restore_n restore_ref VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restore bias, mirror 1:1
 XM76 restore_n restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restore bias diode
 XM77 restore_p restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restore bias diode
-XM78 restore_p range_leak VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ restore bias sink, equal to the source so VCM gets no net current
+XM78 restore_p restore_sink VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ restore bias sink, equal to the source so VCM gets no net current
 
 * DETECTORS
 XM79 VDD sense_p hold_p VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ follower, 100 um2 for 0.25 mV offset
@@ -213,18 +236,18 @@ XM145 preset_11 short VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.121
 XM146 VTUNE short preset VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ preset switch
 
 * REPLICA CAPACITOR
-XC15 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=56 L=56 $ C_rep unit, floating, sized so that the whole circuit centres the cutoff at tt
-* Bank units are 21% larger than the main unit, so that with the fixed parasitics the
+XC15 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=55.45 L=55.45 $ C_rep unit, floating, sized so that the whole circuit centres the cutoff at tt
+* Bank units are 15% larger than the main unit, so that with the fixed parasitics the
 * 1 kHz range locks at the same VTUNE as the 10 kHz range in the whole circuit.
-XC16 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
-XC17 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
-XC18 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
-XC19 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
-XC20 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
-XC21 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
-XC22 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
-XC23 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
-XC24 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=61.7 L=61.7 $ C_rep bank unit, 1 kHz range
+XC16 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.4 L=59.4 $ C_rep bank unit, 1 kHz range
+XC17 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.4 L=59.4 $ C_rep bank unit, 1 kHz range
+XC18 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.4 L=59.4 $ C_rep bank unit, 1 kHz range
+XC19 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.4 L=59.4 $ C_rep bank unit, 1 kHz range
+XC20 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.4 L=59.4 $ C_rep bank unit, 1 kHz range
+XC21 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.4 L=59.4 $ C_rep bank unit, 1 kHz range
+XC22 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.4 L=59.4 $ C_rep bank unit, 1 kHz range
+XC23 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.4 L=59.4 $ C_rep bank unit, 1 kHz range
+XC24 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.4 L=59.4 $ C_rep bank unit, 1 kHz range
 XM147 OUTP RNG_B bank_p VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bank switch, under 2 kOhm
 XM148 OUTP RNG bank_p VDD sky130_fd_pr__pfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bank switch, under 2 kOhm
 XM149 OUTN RNG_B bank_n VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bank switch, under 2 kOhm
@@ -281,15 +304,16 @@ XM198 loss_41 VDD OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=
 * REF COMPARATOR
 XC25 REF clock_in sky130_fd_pr__cap_mim_m3_1 W=63.4 L=63.4 $ 8 pF, sets the restore corner an eighth of f_ref
 * A restore like the sense nodes', not a pseudo-resistor, so that the comparator input
-* leaves the offset it picks up during the supply ramp within a few cycles.
+* leaves the offset it picks up during the supply ramp within a few cycles. It returns to
+* clock_ref rather than VCM: its REF current, 8 nA at f_ref, was the largest VCM ripple source.
 XMCKN1 clock_in restore_n clock_in_rn_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
 XMCKN2 clock_in_rn_1 restore_n clock_in_rn_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
 XMCKN3 clock_in_rn_2 restore_n clock_in_rn_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
-XMCKN4 clock_in_rn_3 restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+XMCKN4 clock_in_rn_3 restore_n clock_ref VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
 XMCKP1 clock_in restore_p clock_in_rp_1 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
 XMCKP2 clock_in_rp_1 restore_p clock_in_rp_2 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
 XMCKP3 clock_in_rp_2 restore_p clock_in_rp_3 VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
-XMCKP4 clock_in_rp_3 restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
+XMCKP4 clock_in_rp_3 restore_p clock_ref VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ DC restore, as the sense nodes
 * The comparator reads against a restored copy of VCM, because the REPLICA_IN clamp
 * drives REF current into VCM during RESET and VCM then moves with REF.
 XC26 clock_ref VSS sky130_fd_pr__cap_mim_m3_1 W=63.4 L=63.4 $ 8 pF, matches the input coupling
@@ -321,7 +345,28 @@ XM217 REFCLK clock_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=
 
 * REPLICA INTEGRATOR
 Xreplica REPLICA_IN replica_ref OUTP OUTN VTUNE replica_bp PB PC VDD VSS gm_cell
-Xcommon REPLICA_IN replica_ref OUTP OUTN VCM VTUNE replica_bp PB PC NB VDD VSS cm_control
+* The replica's common mode follows a quiet copy of VCM. The sense and comparator restores
+* still put about 2.5 nA at f_ref into VCM, which its follower turns into 0.6 mV of ripple,
+* and the CM loop would copy that onto OUTP and OUTN.
+Xcommon REPLICA_IN replica_ref OUTP OUTN vcm_quiet VTUNE replica_bp PB PC NB VDD VSS cm_control
+XMVQ1 VCM restore_n vcm_quiet_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XMVQ2 vcm_quiet_1 restore_n vcm_quiet_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XMVQ3 vcm_quiet_2 restore_n vcm_quiet_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XMVQ4 vcm_quiet_3 restore_n vcm_quiet_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XMVQ5 vcm_quiet_4 restore_n vcm_quiet_5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XMVQ6 vcm_quiet_5 restore_n vcm_quiet_6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XMVQ7 vcm_quiet_6 restore_n vcm_quiet_7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XMVQ8 vcm_quiet_7 restore_n vcm_quiet_8 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XMVQ9 vcm_quiet_8 restore_n vcm_quiet_9 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XMVQ10 vcm_quiet_9 restore_n vcm_quiet_10 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XMVQ11 vcm_quiet_10 restore_n vcm_quiet_11 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XMVQ12 vcm_quiet_11 restore_n vcm_quiet_12 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XMVQ13 vcm_quiet_12 restore_n vcm_quiet_13 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XMVQ14 vcm_quiet_13 restore_n vcm_quiet_14 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XMVQ15 vcm_quiet_14 restore_n vcm_quiet_15 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XMVQ16 vcm_quiet_15 restore_n vcm_quiet VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XCVQ vcm_quiet VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF, corner near f_ref/16
+
 
 * WIRING
 Cw_OUTP OUTP VSS 5f $ wire estimate
