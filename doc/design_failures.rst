@@ -142,6 +142,18 @@ Tuning loop
 - **Replica swing restored to 80 mV.** The 6 pF divider on REPLICA_IN was
   removed and the coupling grew to 14.5 pF, so each mV of detector or
   integrator offset is worth half as much cutoff as at 41 mV.
+- **1 kHz range locked 8% low at ff_hot.** The restore currents came from a
+  W 4.76 pfet diode through W 0.5 mirrors, whose ratio moves with the
+  current level. At ff_hot the 1 kHz restore current was only 6.3 times
+  below the 10 kHz one, so the sense-node restore corner came up to f_ref:
+  the sense nodes kept 36% of the replica swing at 1 kHz against 63% at
+  10 kHz, the detectors worked far down their curve, and the 1 mV left
+  between the hold nodes at lock was worth 8% of amplitude. Halving the 1 kHz restore current in a
+  scratch copy brought the 1 kHz lock within 0.5% of the 10 kHz one. The
+  restore current now comes from NB units (one at 10 kHz, twelve in series
+  at 1 kHz) mirrored only between devices of one size. Figures from a
+  scratch copy of the ``tune_lock_1k`` deck at ff_hot with more nodes
+  saved, on the schematic (not committed).
 
 Bias and sequencer
 ------------------

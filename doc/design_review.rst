@@ -186,7 +186,7 @@ are not listed here yet.
      - serious
      - The REPLICA_IN clamp was released at a REFCLK edge 41 degrees ahead
        of the REF zero crossing, and the step stayed on the replica input
-       (design failures). The replica inputs now restore to VCM, the
+       (design failures). The replica input now restores actively, the
        comparator coupling grew to 8 pF and VCM is buffered.
      - Rows ``cutoff_10k``, ``cutoff_1k``, ``function_10k_typical``,
        ``function_1k_typical``, ``settle_10k`` and ``settle_1k``.
@@ -194,16 +194,29 @@ are not listed here yet.
      - VCM is a several-MOhm divider, and the tune block's restores put
        f_ref current into it (15 mV of ripple in the whole circuit).
      - serious
-     - A follower in the bias block drives VCM (about 170 kOhm). The block
-       benches take VCM and the bias lines from the bias block.
-     - Row ``replica_common_mode`` (``tune_lock``), still open.
+     - A follower in the bias block drives VCM (about 220 kOhm at f_ref).
+       REPLICA_IN restores through a differential pair whose current comes
+       from the supplies, the comparator restore returns to its own
+       reference, and the replica's CM detector reads a filtered copy of
+       VCM: the ripple fell from 2.6 mV to 1.1 mV at twice the replica
+       swing. The block benches take VCM and the bias lines from the bias
+       block.
+     - Row ``replica_common_mode`` (``tune_lock``), still open at 3.3%: the
+       replica's common mode now follows the differential offset at its
+       output, not VCM.
    * - C4
      - The 6 pF divider cuts the replica input to 41 mV, so each mV of
        offset is worth about 2.4% of cutoff.
      - serious
-     - Not changed yet. The swing and the restore bias balance are the next
-       work on the lock spread.
-     - Rows ``cutoff_10k_mismatch`` and ``cutoff_1k_mismatch``, still open.
+     - The divider is gone and the coupling is 14.5 pF, for 80 mV of
+       replica input. The restore chain on REPLICA_IN, which rectified the
+       swing into 3 to 6 mV between the replica inputs, is a differential
+       pair now, and the restore bias comes from NB units. The 10 kHz lock
+       is within 2.1% and the 1 kHz lock within 3.3% at every corner. Over
+       mismatch the detectors still spread it (``tune_offset``: sigma
+       1.9 mV of amplitude offset at 57 mV).
+     - Rows ``cutoff_10k``, ``cutoff_1k`` (met), ``cutoff_10k_mismatch``
+       and ``cutoff_1k_mismatch`` (still open).
    * - C8
      - The nfet_01v8 and pfet_01v8 bin at W 0.42 um, L 20 um has a negative
        PCLM at the ss process, so no ss_cold run found an operating point.

@@ -17,45 +17,49 @@ Every block is hand-written SPICE on the PDK's nfet_01v8, nfet_01v8_lvt, pfet_01
 
 ## Results
 
-This is a first cut. Every block is transistors, the whole circuit runs with the sequencer counting, and at the typical corner the tuning loop locks both ranges within 5% of the cutoff. Over the corners the lock point still moves by up to 23%.
+This is a first cut. Every block is transistors and the whole circuit runs with the sequencer counting. The tuning loop locks both ranges within 3.3% of the cutoff at tt, ss_cold and ff_hot. Over mismatch samples the lock still spreads by up to 17%.
 
-The figures below are from the schematic (no layout exists yet). The whole-circuit rows at tt come from `signoff sim signoff/tarlin.toml BENCH --corner tt --samples 0` of each bench on the final commit, and the ss_cold and ff_hot columns from the same command at those corners on clean clones with the same circuit. The `loops`, `thd_10k`, `startup` and block-bench figures come from the same command on commit 6495961, whose circuit differs only in that capacitor (0.41 pF against 0.34 pF), which moves VTUNE only when FAST ends. The `thd_10k`, `startup`, `integrator_offset`, `replica_common_mode` and `thd_10k_mismatch` figures, and the worst-of-three figures, come from the clean-clone `.ci/run` of commit 3f88a6f (SIGNOFF OPEN, 21 minutes on 8 cores), which judged every row, corner and sample; the whole-circuit figures in the table agree with it. The full `signoff run` of CI judges every row, corner and sample; rows that miss stand in `signoff/pending` with their reasons.
+The figures below are from the schematic (no layout exists yet). They come from the clean-clone `.ci/run` of commit d06e1f0 (empty HOME, SIGNOFF OPEN, 26 minutes on 8 cores), whose `signoff run` judged every row, corner and sample. The power figures at ss_cold and ff_hot, which no row judges, come from `signoff sim signoff/tarlin.toml filter_10k filter_1k tune_offset -j 7` on commit 03e9860, whose circuit is the same. Rows that miss stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_10k_typical | min -2 max 2 dB | -1.13 | (tt row) | (tt row) |
-| function_10k | min -2 max 2 dB | -1.13 | -3.00 | -3.23 |
-| function_1k_typical | min -2 max 2 dB | -1.52 | (tt row) | (tt row) |
-| function_1k | min -2 max 2 dB | -1.52 | -1.99 | -8.72 |
-| cutoff_10k | min -5 max 5 % | -2.38 | -9.20 | -6.82 |
-| cutoff_1k | min -5 max 5 % | -4.18 | -4.92 | -23.4 |
-| magnitude_10k | max 0.5 dB | 0.057 | 0.081 | 0.101 |
-| magnitude_1k | max 0.5 dB | 0.058 | 0.059 | 0.078 |
-| group_delay_10k | max 5 % | 0.93 | 0.87 | 2.59 |
-| group_delay_1k | max 5 % | 0.67 | 0.59 | 0.65 |
-| noise_10k | max 150 uV | 223 | 167 | 323 |
-| power_10k | max 50 uW | 41.5 | 34.1 | 46.7 |
-| power_1k | max 50 uW | 40.9 | 34.3 | 42.7 |
-| settle_10k | max 40 cycles | 33 | 29 | 32 |
-| settle_1k | max 40 cycles | 40 | 35 | 45 |
-| reset_length | min 4 max 6 cycles | 4.66 | 4.45 | 4.80 |
-| thd_10k | max -40 dB | -62.5 | -47.6 (worst of three) | |
+| function_10k_typical | min -2 max 2 dB | -0.43 | (tt row) | (tt row) |
+| function_10k | min -2 max 2 dB | -0.43 | -0.57 | -0.60 |
+| function_1k_typical | min -2 max 2 dB | 0.16 | (tt row) | (tt row) |
+| function_1k | min -2 max 2 dB | 0.16 | 0.49 | -1.23 |
+| cutoff_10k | min -5 max 5 % | 0.09 | -2.03 | 1.09 |
+| cutoff_1k | min -5 max 5 % | 1.62 | 3.23 | -2.98 |
+| cutoff_10k_mismatch | min -5 max 5 % | -15.2 to +3.4 over 10 samples | | |
+| cutoff_1k_mismatch | min -5 max 5 % | -17.4 to +6.7 over 10 samples | | |
+| magnitude_10k | max 0.5 dB | 0.058 | | |
+| magnitude_1k | max 0.5 dB | 0.060 | | |
+| group_delay_10k | max 5 % | 0.80 | 0.93 | 2.60 |
+| group_delay_1k | max 5 % | 0.68 | 0.60 | 0.72 |
+| group_delay_10k_mismatch | max 5 % | 0.59 to 4.77 over 10 samples | | |
+| group_delay_1k_mismatch | max 5 % | 0.54 to 3.50 over 10 samples | | |
+| noise_10k | max 150 uV | 216 | 149 | 290 |
+| power_10k | max 50 uW | 41.9 | 34.9 | 48.4 |
+| power_1k | max 50 uW | 41.8 | 35.1 | 47.4 |
+| settle_10k | max 40 cycles | 27 | 25 | 21 |
+| settle_1k | max 40 cycles | 28 | 24 | 27 |
+| reset_length | min 4 max 6 cycles | 5.59 | 4.41 | 5.78 |
+| thd_10k | max -40 dB | -56.2 | -44.4 | -54.3 |
+| thd_10k_mismatch | max -40 dB | -55.9 to -43.6 over 10 samples | | |
 | phase_margin_regulation | min 55 deg | 58.7 | 63.1 | 56.6 |
 | phase_margin_common_mode | min 55 deg | 167 | 167 | 168 |
 | regulation_gain_10k | min 100 | 130 | 129 | 123 |
-| replica_common_mode | max 0.5 % | 18.6 | 49.2 (worst of three) | |
-| integrator_offset | max 0.4 mV | sigma 0.361 over 10 samples | | |
-| buffer_linearity | max -60 dB | -93.5 | | |
-| startup_settle | max 40 cycles | 33 | 30 to 34 over the three corners | |
-| startup_common_mode | max 20 mV | 7.07 | 17.8 | |
-| startup_preset | min 0.17 max 0.23 V | 0.058 | 0.056 | |
-| thd_10k_mismatch | max -40 dB | -56.9 to -44.4 over 10 samples | | |
+| replica_common_mode | max 0.5 % | 3.28 | 6.08 | 0.54 |
+| integrator_offset | max 0.4 mV | sigma 0.362 over 10 samples | | |
+| buffer_linearity | max -60 dB | -93.5 | -80.2 | -103.4 |
+| startup_settle | max 40 cycles | 27 | 26 | 22 |
+| startup_common_mode | max 20 mV | 7.06 | 7.29 | 6.89 |
+| startup_preset | min 0.17 max 0.23 V | 0.057 | 0.056 | 0.104 |
 | device_operating_points | max 0 | 0 | 0 | 0 |
 | sequencer_cells_fast, after a RANGE change | min 11.5 max 12.5 cycles | 12 | 12 | 11 |
 
-An empty cell was not run for this table. The 1 kHz figures at ff_hot are the worst of the lock: VTUNE ends at 0.166 V there against 0.192 V at tt.
+An empty cell is a row that judges only tt. VTUNE ends at 0.200 V (10 kHz) and 0.204 V (1 kHz) at tt, and at 0.199 to 0.216 V over the corners.
 
-The response of the filter copy held at the VTUNE that each tt run ended on, and VTUNE from EN, which shows RESET with VTUNE at its preset, FAST for 12 cycles and then tracking (the tt runs of commit 6495961):
+The response of the filter copy held at the VTUNE that each tt run ended on, and VTUNE from EN, which shows RESET with VTUNE at its preset, FAST for 12 cycles and then tracking (`make run` on commit 03e9860):
 
 ![Differential response against the prototype](doc/plots/response.png)
 
@@ -82,14 +86,14 @@ The buffer alone adds 24 uV rms (differential, 1 Hz to 20 kHz).
 | bias (with the VCM follower) | 0.63 |
 | control (kit cells, logic at 10 kHz) | 0.004 |
 
-One whole-circuit transient of 48 reference cycles took about 2.5 minutes (10 kHz) and 1.6 minutes (1 kHz) of wall time on one thread each, while other runs shared the 8 cores (tt runs of commit 6495961).
+One whole-circuit transient of 48 reference cycles, run alone from the `make run` folders of commit 03e9860, took 103 s of wall time at 10 kHz and 72 s at 1 kHz. Its CPU time was 198 s and 136 s, because the Icarus co-simulation of the sequencer runs in a thread of its own beside ngspice's one. `make run` took 4.3 minutes.
 
 ## Known limits of this cut
 
-- **Lock over corners.** The restore bias of the tune block is unbalanced (its nfet diode takes about seven times the current of its pfet partner), so nodes that carry a swing rectify and the replica inputs sit 2 to 3 mV apart at lock. With the detector offsets this moves the lock point over the corners: the 10 kHz cutoff is -9.2% at ss_cold and -6.1% at ff_hot, and the 1 kHz cutoff -22.8% at ff_hot. The replica capacitor is sized so that tt is centred.
-- **Lock over mismatch.** The replica input is divided to 41 mV, so each mV of detector or restore offset is worth about 2.4% of cutoff, and the lock spreads by several percent over mismatch samples. The replica's common-mode share at f_ref is 18.6% against 0.5%.
-- **1 kHz settling.** The 1 kHz tracking lock point lies a few mV below where FAST leaves VTUNE, and tracking closes slowly, so `settle_1k` reads 40 cycles at tt and 45 at ff_hot.
-- **Noise.** The regulation amplifiers' flicker noise dominates, and the 10 kHz noise is 223 uV against 150 uV.
+- **Lock over mismatch.** The detectors' input restores, followers and leaks leave a sigma of 1.9 mV of amplitude offset at 57 mV of detector swing (`tune_offset`), about 3.3% of cutoff in the tune block alone. Over the 10 whole-circuit samples the cutoff spreads from -15.2% to +3.4% at 10 kHz and from -17.4% to +6.7% at 1 kHz.
+- **Replica common mode.** The replica's common mode at f_ref follows the differential DC offset at its output (about 0.3% of the input per mV), and the restore pair's systematic offset leaves 16 mV of it at tt: 3.3% at tt and 6.1% at ss_cold against 0.5%. The detectors average OUTP and OUTN, so it moves the lock only in second order.
+- **THD at ss_cold.** `thd_10k` reads -44.4 dB at ss_cold and -43.6 dB in the worst mismatch sample, inside the -40 dB limit but short of the -50 dB target.
+- **Noise.** The regulation amplifiers' flicker noise dominates, and the 10 kHz noise is 216 uV at tt and 290 uV at ff_hot against 150 uV.
 - **Co-simulation.** ngspice lowercases the path of the compiled RTL in the `d_cosim` model, so the project must sit at a path without capital letters.
 - **Not built yet:** the Verilog-A model, READY's REF and VTUNE monitors, the sequencer's self-checking bench around the model and its OpenROAD flow, the layout of the first biquad, and the remaining planted faults.
 
@@ -107,14 +111,14 @@ One whole-circuit transient of 48 reference cycles took about 2.5 minutes (10 kH
 
 ## Tuning
 
-At lock the replica integrator's output amplitude equals its input amplitude, so gm / (w_ref C_rep) = 2 with C_rep per side, and every filter capacitor is a fixed ratio of C_rep. The sequencer asserts RESET for 5 REF cycles after reset or a RANGE change (C_rep shorted, coupled nodes clamped to VCM, VTUNE held at a 0.20 V preset), then FAST for 12 cycles, then tracks. RANGE switches nine more capacitor units into every filter node and into the replica. The replica's bank units are 21% larger than its main unit, because its fixed parasitics do not scale with the bank, so that VTUNE is about the same in both ranges.
+At lock the replica integrator's output amplitude equals its input amplitude, so gm / (w_ref C_rep) = 2 with C_rep per side, and every filter capacitor is a fixed ratio of C_rep. The sequencer asserts RESET for 5 REF cycles after reset or a RANGE change (C_rep shorted, coupled nodes clamped to VCM, VTUNE held at a 0.20 V preset), then FAST for 12 cycles, then tracks. RANGE switches nine more capacitor units into every filter node and into the replica. The replica's bank units are 15% larger than its main unit, because its fixed parasitics do not scale with the bank, so that VTUNE is about the same in both ranges.
 
 ## Blocks
 
 | block | file | function |
 |---|---|---|
 | `gm_cell` | `spice/gm_cell.spice` | pseudo-differential triode transconductor, regulated drain, cross-coupled Cgd neutralisation |
-| `cm_control`, `cm_replica` | `spice/cm_control.spice` | half-width CMFF replica and CMFB detector degenerated by deep-triode devices |
+| `cm_control`, `cm_replica`, `cm_detector` | `spice/cm_control.spice` | half-width CMFF replica and CMFB detector degenerated by deep-triode devices |
 | `biquad_1`, `biquad_2` | `spice/biquad.spice` | Gm-C biquads with floating MIM nodes and the 1 kHz bank |
 | `buffer` | `spice/buffer.spice` | one NMOS-input follower per side |
 | `filter` | `spice/filter.spice` | biquad_1, biquad_2, buffer |
@@ -134,7 +138,7 @@ Run the whole filter at the typical corner in both ranges, print its figures and
 
     make run
 
-Run the tests (pytest, the logic bench, then `signoff run` on every row; about 21 minutes on 8 cores):
+Run the tests (pytest, the logic bench, then `signoff run` on every row; about 26 minutes on 8 cores):
 
     make test
 
