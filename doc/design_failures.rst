@@ -155,6 +155,31 @@ Tuning loop
   scratch copy of the ``tune_lock_1k`` deck at ff_hot with more nodes
   saved, on the schematic (not committed).
 
+- **Lock spread over mismatch (open).** Two findings, neither mended yet.
+
+  * The replica's DC operating point hangs on its 29 MOhm loss chain, so any
+    current mismatch between its two halves (PMOS sources, M1 halves, CM
+    detector) becomes a large differential offset at its output. In three
+    whole-circuit reruns at tt with mismatch drawn from ``.option seed`` 1,
+    2 and 9 (scratch copies of the ``filter_10k`` deck with more nodes
+    saved), OUTP sat 124 to 127 mV above OUTN in two of them and 65 mV in
+    the third, against 16 mV without mismatch, and the replica outputs
+    swung 51 and 103 mV against 80 mV of input. The detectors average the
+    two sides, so the lock holds only to first order, and the common mode
+    that the offset produces (see the replica common-mode entry) comes with
+    it. A slow differential servo on the replica outputs, or a restore that
+    nulls the output rather than the input offset, is the likely repair.
+  * In ``tune_offset`` the three detectors leave a sigma of 1.94 mV of
+    amplitude offset at 57 mV of swing. The detector gain, from single
+    1 mV offsets put into a nominal copy, is about 0.85, so the hold-side
+    offsets add up to a sigma of about 1.6 mV. A trial with 3 pF couplings,
+    W 2 restore chains and followers and leaks of twice the area brought it
+    to 1.44 mV (lock sigma 3.3% to 2.2%) but moved the mean lock by about
+    4%. Recentred, it put ``cutoff_10k`` at +6.4% and ``reset_length`` at
+    6.7 cycles at ff_hot, so it was not kept. Those runs were
+    ``signoff sim ... tune_offset`` and ``filter_10k filter_1k`` into
+    scratch folders, on the schematic.
+
 Bias and sequencer
 ------------------
 
