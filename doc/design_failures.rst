@@ -167,8 +167,24 @@ Tuning loop
     swung 51 and 103 mV against 80 mV of input. The detectors average the
     two sides, so the lock holds only to first order, and the common mode
     that the offset produces (see the replica common-mode entry) comes with
-    it. A slow differential servo on the replica outputs, or a restore that
-    nulls the output rather than the input offset, is the likely repair.
+    it. A servo was tried and is not in the circuit yet: a W 4 L 20 pair with
+    a 40 nA tail (4 nA at 1 kHz) sinking from OUTP and OUTN, its gates fed
+    from the outputs through two lowpass stages each (sixteen restore-type
+    devices in series and 5 pF, on a gate line of their own). A 1% wider
+    PMOS source in the replica then left 7.6 mV of output offset against
+    72 mV, the lock moved 4.5 to 4.8% in VTUNE alike at tt, ss_cold and
+    ff_hot, and after recentring C_rep the cutoff stayed within 4.3% at
+    every corner. Over mismatch it took ``tune_offset`` from a sigma of
+    1.94 mV to 0.86 mV of amplitude offset (lock sigma 3.3% to 1.5%), the
+    whole-circuit spread to -2.3% to +6.6% at 10 kHz and -4.9% to +8.5% at
+    1 kHz, and ``replica_common_mode`` to 0.29% at tt, 0.31% at ss_cold
+    and 0.60% at ff_hot. But ``integrator_offset`` rose from a sigma of
+    0.362 mV to 0.429 mV, past its 0.4 mV limit, so the servo waits until
+    that is understood. With the lowpass gates on restore_n, RESET grew to
+    6.5 cycles, because their 64 gates slowed the comparator restore at
+    start-up. Those runs were ``signoff sim`` of ``filter_10k``,
+    ``filter_1k``, ``tune_offset`` and ``tune_lock`` into scratch folders,
+    on the schematic.
   * In ``tune_offset`` the three detectors leave a sigma of 1.94 mV of
     amplitude offset at 57 mV of swing. The detector gain, from single
     1 mV offsets put into a nominal copy, is about 0.85, so the hold-side
