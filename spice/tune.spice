@@ -44,7 +44,7 @@ XC2 REF REPLICA_IN sky130_fd_pr__cap_mim_m3_1 W=85 L=85 $ 14.5 pF coupling again
 * transconductor restores REPLICA_IN to replica_ref within about 1.5 cycles. A chain to
 * VCM would rectify the REF swing across it: its n and p halves cannot carry equal
 * currents at VCM (the pfet gate would need to sit below ground at ss), and the 3 to 6 mV
-* it left on REPLICA_IN became 40 to 180 mV of replica output offset. The differential
+* it left on REPLICA_IN became 74 to 176 mV of replica output offset. The differential
 * pair's tanh is odd, so it leaves no such offset, and its REF current comes from the
 * supplies, not from VCM.
 XMRO1 replica_mirror replica_ref restore_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restore pair, 80 um2 for a sub-mV offset
@@ -52,7 +52,7 @@ XMRO2 REPLICA_IN REPLICA_IN restore_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad
 XMRO3 replica_mirror replica_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode, 80 um2 for a sub-mV offset
 XMRO4 REPLICA_IN replica_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
 XMRO5 restore_tail RNG restore_tail_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XMRO6 restore_tail_a NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 10 nA, 10 kHz: gm 0.14 uS against 15 pF
+XMRO6 restore_tail_a NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 10 nA, 10 kHz: gm about 0.14 uS against about 18 pF
 XMRO7 restore_tail RNG_B restore_tail_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XMRO8 restore_tail_c NB restore_tail_c1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
 XMRO9 restore_tail_c1 NB restore_tail_c2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
@@ -143,7 +143,7 @@ XM74 restore_sink restore_sink VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 
 XM75 restore_n restore_ref VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restore bias, mirror 1:1
 XM76 restore_n restore_n VCM VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restore bias diode
 XM77 restore_p restore_p VCM VCM sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restore bias diode
-XM78 restore_p restore_sink VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ restore bias sink, equal to the source so VCM gets no net current
+XM78 restore_p restore_sink VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ restore bias sink, meant to equal the source; at 10 kHz the pfet diode lacks headroom at VCM and takes less
 
 * DETECTORS
 XM79 VDD sense_p hold_p VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ follower, 100 um2 for 0.25 mV offset
@@ -346,25 +346,26 @@ XM217 REFCLK clock_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=
 * REPLICA INTEGRATOR
 Xreplica REPLICA_IN replica_ref OUTP OUTN VTUNE replica_bp PB PC VDD VSS gm_cell
 * The replica's common mode follows a quiet copy of VCM. The sense and comparator restores
-* still put about 2.5 nA at f_ref into VCM, which its follower turns into 0.6 mV of ripple,
+* still put about 2.5 nA at f_ref into VCM at 40 mV of replica input, which its follower
+* turns into 0.6 mV of ripple (1.1 mV at 80 mV),
 * and the CM loop would copy that onto OUTP and OUTN.
 Xcommon REPLICA_IN replica_ref OUTP OUTN vcm_quiet VTUNE replica_bp PB PC NB VDD VSS cm_control
-XMVQ1 VCM restore_n vcm_quiet_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
-XMVQ2 vcm_quiet_1 restore_n vcm_quiet_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
-XMVQ3 vcm_quiet_2 restore_n vcm_quiet_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
-XMVQ4 vcm_quiet_3 restore_n vcm_quiet_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
-XMVQ5 vcm_quiet_4 restore_n vcm_quiet_5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
-XMVQ6 vcm_quiet_5 restore_n vcm_quiet_6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
-XMVQ7 vcm_quiet_6 restore_n vcm_quiet_7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
-XMVQ8 vcm_quiet_7 restore_n vcm_quiet_8 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
-XMVQ9 vcm_quiet_8 restore_n vcm_quiet_9 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
-XMVQ10 vcm_quiet_9 restore_n vcm_quiet_10 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
-XMVQ11 vcm_quiet_10 restore_n vcm_quiet_11 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
-XMVQ12 vcm_quiet_11 restore_n vcm_quiet_12 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
-XMVQ13 vcm_quiet_12 restore_n vcm_quiet_13 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
-XMVQ14 vcm_quiet_13 restore_n vcm_quiet_14 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
-XMVQ15 vcm_quiet_14 restore_n vcm_quiet_15 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
-XMVQ16 vcm_quiet_15 restore_n vcm_quiet VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, 20 nS, a quarter of a restore chain
+XMVQ1 VCM restore_n vcm_quiet_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
+XMVQ2 vcm_quiet_1 restore_n vcm_quiet_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
+XMVQ3 vcm_quiet_2 restore_n vcm_quiet_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
+XMVQ4 vcm_quiet_3 restore_n vcm_quiet_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
+XMVQ5 vcm_quiet_4 restore_n vcm_quiet_5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
+XMVQ6 vcm_quiet_5 restore_n vcm_quiet_6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
+XMVQ7 vcm_quiet_6 restore_n vcm_quiet_7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
+XMVQ8 vcm_quiet_7 restore_n vcm_quiet_8 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
+XMVQ9 vcm_quiet_8 restore_n vcm_quiet_9 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
+XMVQ10 vcm_quiet_9 restore_n vcm_quiet_10 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
+XMVQ11 vcm_quiet_10 restore_n vcm_quiet_11 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
+XMVQ12 vcm_quiet_11 restore_n vcm_quiet_12 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
+XMVQ13 vcm_quiet_12 restore_n vcm_quiet_13 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
+XMVQ14 vcm_quiet_13 restore_n vcm_quiet_14 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
+XMVQ15 vcm_quiet_14 restore_n vcm_quiet_15 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
+XMVQ16 vcm_quiet_15 restore_n vcm_quiet VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
 XCVQ vcm_quiet VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF, corner near f_ref/16
 
 
