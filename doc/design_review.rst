@@ -199,7 +199,7 @@ are not listed here yet.
        from the supplies, the comparator restore returns to its own
        reference, and the replica's CM detector reads a filtered copy of
        VCM: the ripple fell from 2.6 mV to 1.1 mV at twice the replica
-       swing. The block benches take VCM and the bias lines from the bias
+       swing (scratch copies of the ``tune_lock`` deck at tt). The block benches take VCM and the bias lines from the bias
        block.
      - Row ``replica_common_mode`` (``tune_lock``), still open at 3.3%: the
        replica's common mode now follows the differential offset at its
@@ -214,7 +214,8 @@ are not listed here yet.
        pair now, and the restore bias comes from NB units. The 10 kHz lock
        is within 2.1% and the 1 kHz lock within 3.3% at every corner. Over
        mismatch the detectors still spread it (``tune_offset``: sigma
-       1.9 mV of amplitude offset at 57 mV).
+       1.9 mV of amplitude offset at 57 mV). These figures are from the
+       clean-clone CI run of commit d06e1f0.
      - Rows ``cutoff_10k``, ``cutoff_1k`` (met), ``cutoff_10k_mismatch``
        and ``cutoff_1k_mismatch`` (still open).
    * - C8

@@ -91,7 +91,7 @@ One whole-circuit transient of 48 reference cycles, run alone from the `make run
 ## Known limits of this cut
 
 - **Lock over mismatch.** Current mismatch between the replica's two halves lands on its 29 MOhm loss, so with mismatch its outputs sit up to 127 mV apart and swing unequally (51 and 103 mV against 80 mV of input in a scratch rerun); the detectors average the two sides, which holds the lock only to first order. The detectors' input restores, followers and leaks also leave a sigma of 1.9 mV of amplitude offset at 57 mV of detector swing (`tune_offset`), about 3.3% of cutoff. Over the 10 whole-circuit samples the cutoff spreads from -15.2% to +3.4% at 10 kHz and from -17.4% to +6.7% at 1 kHz.
-- **Replica common mode.** The replica's common mode at f_ref follows the differential DC offset at its output (about 0.3% of the input per mV), and the restore pair's systematic offset leaves 16 mV of it at tt: 3.3% at tt and 6.1% at ss_cold against 0.5%. The detectors average OUTP and OUTN, so it moves the lock only in second order.
+- **Replica common mode.** The replica's common mode at f_ref follows the differential DC offset at its output (about 0.3% of the input per mV, and 16 mV of offset at tt from the restore pair's systematic offset, both from scratch copies of the `tune_lock` deck on commit 03e9860's circuit): 3.3% at tt and 6.1% at ss_cold against 0.5%. The detectors average OUTP and OUTN, so it moves the lock only in second order.
 - **THD at ss_cold.** `thd_10k` reads -44.4 dB at ss_cold and -43.6 dB in the worst mismatch sample, inside the -40 dB limit but short of the -50 dB target.
 - **Noise.** The regulation amplifiers' flicker noise dominates, and the 10 kHz noise is 216 uV at tt and 290 uV at ff_hot against 150 uV.
 - **Co-simulation.** ngspice lowercases the path of the compiled RTL in the `d_cosim` model, so the project must sit at a path without capital letters.
