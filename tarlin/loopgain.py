@@ -1,5 +1,3 @@
-"""Loop gain by Tian's double injection at a broken node."""
-
 import math
 
 import numpy as np
@@ -29,13 +27,25 @@ def loop_gain(v_driver, v_load, i_probe_current, injected=1.0):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
+def dc_sign(gain):
+    """Sign of the return ratio at the lowest frequency of the sweep."""
+    first = complex(np.asarray(gain, dtype=complex)[0])
+    # more than 60 degrees off the real axis, the sweep starts too high to tell
+    if first.real == 0 or abs(first.imag) > math.sqrt(3) * abs(first.real):
+        raise MeasureError("return ratio at the lowest frequency is far from the real axis, so its DC sign is unknown")
+    return 1 if first.real > 0 else -1
+
+
 def phase_margin_deg(freq, gain):
-    """Phase margin of a negative-feedback loop gain (positive at DC)."""
+    """Phase margin at the first unity crossing.
+
+    A loop that is negative at DC (a regenerative path closed by the loop, so a
+    right-half-plane pole of the return ratio) starts from -180 degrees; the margin
+    is still the distance of the crossing phase from -180 degrees."""
     freq = _check_axis(freq, "frequency")
     gain = np.asarray(gain, dtype=complex)
     magnitude = np.abs(gain)
-    if gain[0].real <= 0:
-        raise MeasureError("loop gain is not positive at the lowest frequency")
+    sign = dc_sign(gain)
     if magnitude[0] <= 1:
         raise MeasureError("loop gain below unity at the lowest frequency")
     below = np.where(magnitude < 1)[0]
@@ -44,6 +54,8 @@ def phase_margin_deg(freq, gain):
     k = below[0]
     fraction = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
     phase = np.unwrap(np.angle(gain))
+    start = 0.0 if sign > 0 else -math.pi
+    phase = phase - 2 * math.pi * np.round((phase[0] - start) / (2 * math.pi))
     crossing_phase = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
     return float(180.0 + math.degrees(crossing_phase))
 

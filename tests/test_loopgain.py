@@ -56,10 +56,49 @@ def test_unity_frequency_single_pole():
     assert loopgain.unity_frequency(freq, two_pole(freq, 1e3, 10.0, 1e12)) == pytest.approx(1e4, rel=1e-3)
 
 
-def test_positive_feedback_is_refused():
+def test_positive_feedback_gives_a_negative_margin():
+    freq = np.logspace(0, 6, 601)
+    gain = -two_pole(freq, 100.0, 10.0, 1e5)
+    assert loopgain.dc_sign(gain) == -1
+    crossing = loopgain.unity_frequency(freq, gain)
+    expected = -math.degrees(math.atan(crossing / 10.0) + math.atan(crossing / 1e5))
+    assert loopgain.phase_margin_deg(freq, gain) == pytest.approx(expected, abs=0.2)
+    assert expected < -80
+
+
+def right_half_plane(freq, dc, pole, second):
+    """Return ratio negative at DC with a right-half-plane pole, as a regenerative
+    path closed by a common-mode loop gives."""
+    s = 1j * freq
+    return dc / ((s / pole - 1) * (1 + s / second))
+
+
+@pytest.mark.parametrize("second", [1e5, 10.0])
+def test_phase_margin_negative_at_dc(second):
+    freq = np.logspace(-3, 8, 2201)
+    gain = right_half_plane(freq, 1000.0, 1e-2, second)
+    assert loopgain.dc_sign(gain) == -1
+    crossing = loopgain.unity_frequency(freq, gain)
+    # the RHP pole leads from -180 towards -90 degrees
+    expected = math.degrees(math.atan(crossing / 1e-2) - math.atan(crossing / second))
+    margin = loopgain.phase_margin_deg(freq, gain)
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert (margin > 80) == (second > 1e4)
+    assert margin > 45
+
+
+def test_dc_sign_of_both_signs():
     freq = np.logspace(0, 6, 61)
+    assert loopgain.dc_sign(two_pole(freq, 100.0, 10.0, 1e5)) == 1
+    assert loopgain.dc_sign(-two_pole(freq, 100.0, 10.0, 1e5)) == -1
+
+
+def test_dc_sign_off_axis_is_refused():
+    freq = np.logspace(2, 6, 41)
     with pytest.raises(MeasureError):
-        loopgain.phase_margin_deg(freq, -two_pole(freq, 100.0, 10.0, 1e5))
+        loopgain.dc_sign(two_pole(freq, 100.0, 1.0, 1e5))
+    with pytest.raises(MeasureError):
+        loopgain.phase_margin_deg(freq, two_pole(freq, 100.0, 1.0, 1e5))
 
 
 def test_loop_that_never_crosses_is_refused():
