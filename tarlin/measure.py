@@ -1,5 +1,3 @@
-"""Figures of the Tarlin benches, from ngspice data files."""
-
 import math
 from pathlib import Path
 
@@ -128,6 +126,22 @@ def magnitude_error_db(freq, response, cutoff, prototype=None):
     return float(np.max(np.abs(gain - prototype.gain_db(freq[band] / cutoff))))
 
 
+def cutoff_figures(freq, response, nominal, prototype=None):
+    """Cutoff from the AC phase, with the -3 dB cutoff beside it, and the magnitude
+    error and delay spread up to the phase cutoff."""
+    prototype = prototype or default_prototype()
+    cutoff = cutoff_from_phase(freq, response, prototype)
+    magnitude_cutoff = cutoff_from_magnitude(freq, response)
+    return {
+        "cutoff_hz": cutoff,
+        "cutoff_error_pct": (cutoff / nominal - 1) * 100,
+        "cutoff_magnitude_hz": magnitude_cutoff,
+        "cutoff_magnitude_error_pct": (magnitude_cutoff / nominal - 1) * 100,
+        "mag_error_db": magnitude_error_db(freq, response, cutoff, prototype),
+        "gd_var_pct": group_delay_spread_pct(freq, response, cutoff),
+    }
+
+
 def gain_at_db(freq, response, at):
     freq = _check_axis(freq, "frequency")
     gain = 20 * np.log10(np.abs(response))
@@ -170,18 +184,34 @@ def tone_error_db(gain_low_db, gain_high_db, prototype=None):
     return (gain_high_db - gain_low_db) - expected
 
 
-def thd_db(time, signal, fundamental, start, stop, harmonics=9, points=16384):
-    """Total harmonic distortion by FFT over whole periods of the fundamental."""
+def _harmonic_spectrum(time, signal, fundamental, start, stop, points):
     _whole_periods(start, stop, fundamental)
     _, values = _uniform(time, signal, start, stop, points)
     spectrum = np.abs(np.fft.rfft(values - values.mean()))
     periods = int(round((stop - start) * fundamental))
+    if spectrum[periods] <= 0:
+        raise MeasureError("no fundamental")
+    return spectrum, periods
+
+
+def thd_db(time, signal, fundamental, start, stop, harmonics=9, points=16384):
+    """Total harmonic distortion by FFT over whole periods of the fundamental."""
+    spectrum, periods = _harmonic_spectrum(time, signal, fundamental, start, stop, points)
     bins = [periods * k for k in range(1, harmonics + 1) if periods * k < spectrum.size]
     if len(bins) < 2:
         raise MeasureError("too few harmonics inside the sampled band")
-    if spectrum[bins[0]] <= 0:
-        raise MeasureError("no fundamental")
     return float(20 * math.log10(math.sqrt(sum(spectrum[b] ** 2 for b in bins[1:])) / spectrum[bins[0]]))
+
+
+def harmonics_dbc(time, signal, fundamental, start, stop, orders, points=16384):
+    """Each harmonic's level against the fundamental, in dBc, by the FFT of thd_db."""
+    spectrum, periods = _harmonic_spectrum(time, signal, fundamental, start, stop, points)
+    levels = {}
+    for order in orders:
+        if order < 2 or periods * order >= spectrum.size:
+            raise MeasureError(f"harmonic {order} outside the sampled band")
+        levels[order] = float(20 * math.log10(max(spectrum[periods * order], 1e-300) / spectrum[periods]))
+    return levels
 
 
 def first_crossing(time, signal, level, rising, after=None):
@@ -195,6 +225,18 @@ def first_crossing(time, signal, level, rising, after=None):
         raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
     k = start + edges[0]
     return float(time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k]))
+
+
+def reset_cycles(time, rst_n, reset, level, frequency):
+    """Reference cycles from the release of RST_N to the fall of RESET.
+
+    A sequencer that never ran leaves RESET high, so a RESET that never falls fails."""
+    released = first_crossing(time, rst_n, level, rising=True)
+    try:
+        end = first_crossing(time, reset, level, rising=False, after=released)
+    except MeasureError:
+        raise MeasureError("RESET never falls after RST_N rises, so the sequencer did not run") from None
+    return (end - released) * frequency
 
 
 def cycle_averages(time, signal, start, frequency, cycles, points=64):
@@ -220,6 +262,14 @@ def settle_cycles(time, signal, start, frequency, tolerance=0.01, cycles=None):
     outside = np.where(np.abs(averages - final) > tolerance * abs(final))[0]
     # the first settled cycle counts as elapsed
     return int(outside[-1] + 2) if outside.size else 1
+
+
+def worst_magnitude(figures):
+    """Name and value of the figure largest in magnitude, its sign kept."""
+    if not figures:
+        raise MeasureError("no figures to pick the worst from")
+    name = max(figures, key=lambda key: abs(figures[key]))
+    return name, figures[name]
 
 
 def mean_power_uw(time, supply_current, vdd, start, stop):

@@ -1,5 +1,3 @@
-"""Subcircuit text handling for benches that break a loop inside a block."""
-
 import re
 
 from .measure import MeasureError
@@ -97,3 +95,31 @@ def retarget_instance(lines, name, instance_pattern, subckt, extra_nets):
         raise MeasureError(f"{moved} instances match {instance_pattern} in {lines[0].split()[1]}, not one")
     out[-1] = f".ends {name}"
     return "\n".join(out) + "\n"
+
+
+def instance_types(text):
+    """Map each subcircuit name (None for the top level) to its X instances and the
+    subcircuit that each one calls, all in lower case."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    types, current = {None: {}}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            types.setdefault(current, {})
+        elif keyword == ".ends":
+            current = None
+        elif keyword[0] == "x":
+            end = words.index("$") if "$" in words else len(words)
+            nets = [w for w in words[1:end] if "=" not in w]
+            if nets:
+                types[current][keyword] = nets[-1].lower()
+    return types

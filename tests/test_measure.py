@@ -265,3 +265,112 @@ def test_first_crossing_missing_edge_fails():
     time = np.linspace(0, 1e-3, 101)
     with pytest.raises(measure.MeasureError):
         measure.first_crossing(time, np.zeros_like(time), 0.9, rising=True)
+
+
+# CUTOFF FIGURES
+
+def lagged(prototype, freq, cutoff, tau):
+    return prototype.response(freq / cutoff) / (1 + 2j * math.pi * freq * tau)
+
+
+def test_cutoff_figures_of_a_filter_with_an_extra_pole(prototype):
+    from scipy.optimize import brentq
+    freq = sweep(10, 2e5, 4301)
+    tau = math.tan(math.radians(1.44)) / (2 * math.pi * 1e4)
+    response = lagged(prototype, freq, 10000.0, tau)
+    phase_cutoff = brentq(lambda f: float(prototype.phase(f / 1e4)) - math.atan(2 * math.pi * f * tau)
+                          - prototype.cutoff_phase(), 5e3, 2e4)
+    gain_cutoff = brentq(lambda f: float(prototype.gain_db(f / 1e4)) - 10 * math.log10(1 + (2 * math.pi * f * tau) ** 2)
+                         + 10 * math.log10(2), 5e3, 2e4)
+    figures = measure.cutoff_figures(freq, response, 10000.0, prototype)
+    assert figures["cutoff_hz"] == pytest.approx(phase_cutoff, rel=2e-4)
+    assert figures["cutoff_magnitude_hz"] == pytest.approx(gain_cutoff, rel=2e-4)
+    # the lag reads the phase cutoff about 1.1% low and barely moves the -3 dB point
+    assert figures["cutoff_error_pct"] == pytest.approx((phase_cutoff / 1e4 - 1) * 100, abs=0.02)
+    assert -1.3 < figures["cutoff_error_pct"] < -0.9
+    assert abs(figures["cutoff_magnitude_error_pct"]) < 0.1
+    # band edges at the phase cutoff, so the prototype is compared at that cutoff
+    assert figures["mag_error_db"] == pytest.approx(
+        measure.magnitude_error_db(freq, response, phase_cutoff, prototype), abs=1e-3)
+    assert figures["gd_var_pct"] == pytest.approx(measure.group_delay_spread_pct(freq, response, phase_cutoff), abs=1e-3)
+
+
+@pytest.mark.parametrize("cutoff, error", [(5000.0, -50.0), (10500.0, 5.0), (9500.0, -5.0), (20000.0, 100.0)])
+def test_cutoff_figures_scale_and_sign(prototype, cutoff, error):
+    freq = sweep(1, 1e6, 6001)
+    figures = measure.cutoff_figures(freq, prototype.response(freq / cutoff), 10000.0, prototype)
+    assert figures["cutoff_error_pct"] == pytest.approx(error, abs=0.05)
+    assert figures["cutoff_magnitude_error_pct"] == pytest.approx(error, abs=0.05)
+    assert figures["mag_error_db"] < 0.01
+
+
+def test_cutoff_figures_of_a_garbled_response_fail(prototype):
+    freq = sweep(1, 1e6, 6001)
+    with pytest.raises(measure.MeasureError):
+        measure.cutoff_figures(freq[::-1], prototype.response(freq / 1e4), 1e4, prototype)
+    with pytest.raises(measure.MeasureError):
+        measure.cutoff_figures(freq, np.ones_like(freq, dtype=complex), 1e4, prototype)
+    with pytest.raises(measure.MeasureError):
+        measure.cutoff_figures(freq[:2], prototype.response(freq[:2] / 1e4), 1e4, prototype)
+
+
+# HARMONICS, RESET AND WORST FIGURES
+
+def test_harmonics_each_against_the_fundamental():
+    time = jittered_time(1e-3, 100000)
+    w = 2 * math.pi * 2000
+    signal = 0.2 * np.sin(w * time) + 0.002 * np.sin(3 * w * time) + 0.0004 * np.sin(2 * w * time + 1) \
+        + 0.001 * np.cos(5 * w * time)
+    levels = measure.harmonics_dbc(time, signal, 2000, 0.5e-3, 1e-3, (2, 3, 4, 5))
+    assert levels[2] == pytest.approx(20 * math.log10(0.002), abs=0.05)
+    assert levels[3] == pytest.approx(-40.0, abs=0.05)
+    assert levels[5] == pytest.approx(20 * math.log10(0.005), abs=0.05)
+    assert levels[4] < -100
+    expected = 20 * math.log10(math.sqrt(0.002**2 + 0.0004**2 + 0.001**2) / 0.2)
+    assert measure.thd_db(time, signal, 2000, 0.5e-3, 1e-3) == pytest.approx(expected, abs=0.05)
+
+
+def test_harmonic_outside_the_band_fails():
+    time = jittered_time(1e-3, 1000)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics_dbc(time, np.sin(2 * math.pi * 2000 * time), 2000, 0.5e-3, 1e-3, (5,), points=8)
+
+
+def sequencer(reset_falls_at=None):
+    time = np.linspace(0, 1e-3, 10001)
+    rst_n = np.where(time > 0.1e-3, 1.8, 0.0)
+    reset = np.full_like(time, 1.8) if reset_falls_at is None else np.where(time > reset_falls_at, 0.0, 1.8)
+    return time, rst_n, reset
+
+
+def test_reset_cycles():
+    time, rst_n, reset = sequencer(0.6e-3)
+    assert measure.reset_cycles(time, rst_n, reset, 0.9, 10000.0) == pytest.approx(5.0, abs=0.01)
+    assert measure.reset_cycles(time, rst_n, reset, 0.9, 1000.0) == pytest.approx(0.5, abs=0.001)
+
+
+def test_reset_that_never_falls_fails():
+    time, rst_n, reset = sequencer()
+    with pytest.raises(measure.MeasureError, match="RESET never falls"):
+        measure.reset_cycles(time, rst_n, reset, 0.9, 10000.0)
+
+
+def test_reset_falling_before_release_does_not_count():
+    time, rst_n, reset = sequencer(0.05e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.reset_cycles(time, rst_n, reset, 0.9, 10000.0)
+
+
+@pytest.mark.parametrize("figures, expected", [
+    ({"a1": -7.03, "b1": 5.44}, ("a1", -7.03)),
+    ({"b1": 5.44, "a1": -7.03}, ("a1", -7.03)),
+    ({"a1": 3.0, "b1": -12.5, "replica": 12.0}, ("b1", -12.5)),
+    ({"replica": 12.0, "b1": -12.5, "a1": 3.0}, ("b1", -12.5)),
+])
+def test_worst_magnitude_in_either_order(figures, expected):
+    assert measure.worst_magnitude(figures) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_magnitude({})
