@@ -1,5 +1,3 @@
-"""Runs a whole-circuit deck with the co-simulated sequencer, then its post-processing."""
-
 import argparse
 import os
 import subprocess
@@ -9,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from filter import ROOT, run  # noqa: E402
-from tarlin import measure  # noqa: E402
+from tarlin import measure, spicelog  # noqa: E402
 
 
 def main():
@@ -24,8 +22,9 @@ def main():
     # The shim's time-reversal lines would void the run as a plain deck, so the
     # deck is assembled and run here with the whole-filter bench's rule for them.
     title, _, body = (ROOT / args.deck).read_text().partition("\n")
-    text = "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
-                      f".include {os.environ['SIGNOFF_NETLIST']}", body.replace("$ROOT", str(ROOT))])
+    text = "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+                      body])
+    spicelog.stage_rtl(ROOT, folder)
     reversals = run(folder, "run", text)
     print(f"cosim_reversals = {reversals}")
 

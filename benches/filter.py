@@ -1,6 +1,3 @@
-"""Whole-filter bench: tuning from EN on the whole circuit, then AC, common mode
-and noise of a bias and filter copy held at the tuned VTUNE."""
-
 import argparse
 import math
 import os
@@ -12,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tarlin import measure  # noqa: E402
+from tarlin import measure, netlist, noise, spicelog  # noqa: E402
 from tarlin.prototype import default as default_prototype  # noqa: E402
 
 ENABLE = 20e-6
@@ -44,7 +41,7 @@ Rinp sourcep inp 20k
 Rinn sourcen inn 20k
 
 * SEQUENCER RTL
-.model control_rtl d_cosim simulation="ivlng" sim_args=["{root}/build/logic/control_cosim.vvp"]
+.model control_rtl d_cosim simulation="ivlng" sim_args=["{rtl}"]
 
 Xdut inp inn outp outn ref ibias range en ready vdd 0 tarlin
 Cloadp outp 0 2p
@@ -82,12 +79,12 @@ Cloadn outn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 40 {ac_start} {ac_stop}
+ac dec 100 {ac_start} {ac_stop}
 let hre = real(v(outp)-v(outn))
 let him = imag(v(outp)-v(outn))
 wrdata filter_ac.txt hre him
 alter @vinn[acphase]=0
-ac dec 40 {ac_start} {ac_stop}
+ac dec 100 {ac_start} {ac_stop}
 let hre = real(v(outp)-v(outn))
 let him = imag(v(outp)-v(outn))
 wrdata filter_cm.txt hre him
@@ -96,35 +93,23 @@ wrdata filter_cm.txt hre him
 .end
 """
 
+# The second run integrates over the row's band for the split by device; its summary
+# interval of 1 makes ngspice keep each device's total. Its last point falls a little
+# short of 2 fref on the dec grid, which the shares do not feel.
 NOISE = """alter @vinn[acphase]=180
 noise v(outp,outn) vinp dec 20 1 {noise_stop}
 setplot previous
-wrdata filter_noise.txt onoise_spectrum"""
+wrdata filter_noise.txt onoise_spectrum
+noise v(outp,outn) vinp dec 20 1 {noise_band} 1
+print all > filter_noise_totals.txt"""
 
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The Icarus shim of d_cosim prints this when ngspice rejects a time point and steps
-# back across a time that the Verilog has already reached. The Verilog state changes
-# only at its clock and reset edges, which the shim still sees in order, so the run
-# goes on right; the bench counts these lines and checks the sequence it produced
-# (reset_cycles and fast_cycles). Any other error line fails the run.
-SHIM_REVERSAL = ("error: time reversal", "icarus shim vpi")
-
 
 def run(folder, name, text):
     """Runs one deck and returns the count of shim time-reversal lines in its log."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    errors = [line for line in log.read_text().splitlines() if line.lower().startswith("error")]
-    reversals = [line for line in errors if all(part in line.lower() for part in SHIM_REVERSAL)]
-    others = [line for line in errors if line not in reversals]
-    if result.returncode != 0 or others:
-        raise measure.MeasureError(f"ngspice failed on {deck}: {others[:3]} (see {log})")
-    return len(reversals)
+    return spicelog.run_deck(folder, name, text)
 
 
 def main():
@@ -142,8 +127,9 @@ def main():
 
     # TUNING FROM EN
     stop = ENABLE + CYCLES / fref
+    spicelog.stage_rtl(ROOT, folder)
     reversals = run(folder, "transient", TRANSIENT.format(
-        header=header, cells=cells, root=ROOT, fref=fref, range_level="{vdd}" if ten_k else "0",
+        header=header, cells=cells, rtl=spicelog.RTL_NAME, fref=fref, range_level="{vdd}" if ten_k else "0",
         enable=f"{ENABLE:.6g}", enable_top=f"{ENABLE + 100e-9:.6g}",
         step=f"{1 / (fref * STEPS_PER_CYCLE):.6g}", stop=f"{stop:.6g}"))
     tran = measure.read_table(folder / "filter_tran.txt",
@@ -166,30 +152,24 @@ def main():
     print(f"settle_cycles = {measure.settle_cycles(time, tran['v(xdut.vtune)'], ENABLE, fref, cycles=CYCLES)}")
     print(f"power_uw = {measure.mean_power_uw(time, tran['i(vdd)'], vdd, start, stop):.3f}")
     released = measure.first_crossing(time, tran["v(xdut.rst_n)"], vdd / 2, rising=True)
-    reset_end = measure.first_crossing(time, tran["v(xdut.reset)"], vdd / 2, rising=False, after=released)
-    print(f"reset_cycles = {(reset_end - released) * fref:.3f}")
+    print(f"reset_cycles = {measure.reset_cycles(time, tran['v(xdut.rst_n)'], tran['v(xdut.reset)'], vdd / 2, fref):.3f}")
     fast_start = measure.first_crossing(time, tran["v(xdut.fast)"], vdd / 2, rising=True, after=released)
     fast_end = measure.first_crossing(time, tran["v(xdut.fast)"], vdd / 2, rising=False, after=fast_start)
     print(f"fast_cycles = {(fast_end - fast_start) * fref:.3f}")
     print(f"cosim_reversals = {reversals}")
 
     # FILTER COPY AT THE TUNED VTUNE
-    noise = NOISE.format(noise_stop=f"{2.5 * fref:.6g}") if args.noise else ""
-    run(folder, "small_signal", SMALL_SIGNAL.format(
+    noise_run = NOISE.format(noise_stop=f"{2.5 * fref:.6g}", noise_band=f"{2 * fref:.6g}") if args.noise else ""
+    small_signal = SMALL_SIGNAL.format(
         header=header, cells=cells, vtune=f"{vtune:.6g}", rng="{vdd}" if ten_k else "0",
-        rngb="0" if ten_k else "{vdd}", ac_start=f"{fref / 1000:.6g}", ac_stop=f"{fref * 20:.6g}", noise=noise))
+        rngb="0" if ten_k else "{vdd}", ac_start=f"{fref / 1000:.6g}", ac_stop=f"{fref * 20:.6g}", noise=noise_run)
+    run(folder, "small_signal", small_signal)
     ac = measure.read_table(folder / "filter_ac.txt", ["frequency", "hre", "him"])
     freq = ac["frequency"]
     differential = ac["hre"] + 1j * ac["him"]
-    # The row takes the -3 dB point. The phase crossing is printed beside it,
-    # because extra poles from the buffer and wiring show there first.
-    cutoff = measure.cutoff_from_magnitude(freq, differential)
-    print(f"cutoff_hz = {cutoff:.2f}")
-    print(f"cutoff_error_pct = {(cutoff / fref - 1) * 100:.3f}")
-    print(f"cutoff_phase_hz = {measure.cutoff_from_phase(freq, differential, prototype):.2f}")
+    for name, value in measure.cutoff_figures(freq, differential, fref, prototype).items():
+        print(f"{name} = {value:.{2 if name.endswith('_hz') else 4}f}")
     print(f"dc_gain_db = {20 * math.log10(abs(differential[0])):.4f}")
-    print(f"mag_error_db = {measure.magnitude_error_db(freq, differential, cutoff, prototype):.4f}")
-    print(f"gd_var_pct = {measure.group_delay_spread_pct(freq, differential, cutoff):.3f}")
     common = measure.read_table(folder / "filter_cm.txt", ["frequency", "hre", "him"])
     if not np.allclose(common["frequency"], freq):
         raise measure.MeasureError("common-mode sweep differs from the differential one")
@@ -199,6 +179,13 @@ def main():
     if args.noise:
         spectrum = measure.read_table(folder / "filter_noise.txt", ["frequency", "onoise_spectrum"])
         print(f"noise_uv = {measure.integrated_noise_uv(spectrum['frequency'], spectrum['onoise_spectrum'], 1.0, 2 * fref):.2f}")
+
+        # NOISE BY DEVICE GROUP
+        devices = noise.device_totals(noise.read_totals(folder / "filter_noise_totals.txt"))
+        types = netlist.instance_types(Path(cells).read_text() + "\n" + small_signal)
+        groups, sections = noise.shares_pct(devices, types)
+        for name, share in {**groups, **sections}.items():
+            print(f"noise_share_{name}_pct = {share:.2f}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ Rinp inp inpad 20k
 Rinn inn inpad_n 20k
 
 * SEQUENCER RTL
-.model control_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/control_cosim.vvp"]
+.model control_rtl d_cosim simulation="ivlng" sim_args=["control_cosim.vvp"]
 
 Xdut inpad inpad_n outp outn ref ibias range en ready vdd 0 tarlin
 Cloadp outp 0 2p

@@ -15,7 +15,7 @@ Rinp sourcep inp 20k
 Rinn sourcen inn 20k
 
 * SEQUENCER RTL
-.model control_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/control_cosim.vvp"]
+.model control_rtl d_cosim simulation="ivlng" sim_args=["control_cosim.vvp"]
 
 Xdut inp inn outp outn ref ibias range en ready vdd 0 tarlin
 Cloadp outp 0 2p

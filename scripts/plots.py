@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the run folders of the two whole-filter benches."""
 
 import argparse
 import sys
@@ -40,7 +39,6 @@ def main():
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
     for (label, fref), folder in zip(RANGES, folders):
         freq, h = response(folder)
-        cutoff = measure.cutoff_from_magnitude(freq, h)
         top.semilogx(freq / fref, 20 * np.log10(np.abs(h)), label=f"{label} range")
         delay = measure.group_delay(freq, h)
         bottom.semilogx(freq / fref, delay / delay[0], label=f"{label} range")

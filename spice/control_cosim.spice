@@ -7,8 +7,9 @@ Ain [REFCLK RST_N RANGE] [refclk_d rst_n_d range_d] control_in
 
 * SEQUENCER
 * rng and reset leave the wrapper inverted, because every d_cosim output starts at 0.
-* Each whole-circuit deck defines the model control_rtl, because the path of the
-* compiled RTL is the project's root, which signoff gives to decks and not to cells.
+* Each whole-circuit deck defines the model control_rtl and copies the compiled RTL
+* into its run folder. ngspice lowercases the model line, so the deck names the copy
+* by a relative lowercase path.
 Aseq [refclk_d rst_n_d range_d] [~rng_d rng_b_d ~reset_d fast_d ready_d] control_rtl
 
 * OUTPUTS
