@@ -9,8 +9,10 @@ Vrange rangesource 0 {vdd}
 Rrange rangesource range 1k
 
 * FULL SCALE, 100 mV PER SIDE
-Vsignalp sourcep 0 dc 0.9 sin(0.9 0.1 2k)
-Vsignaln sourcen 0 dc 0.9 sin(0.9 -0.1 2k)
+* The tone starts 35 reference cycles after EN. Cycles 30 to 35 hold the REF spur
+* alone, and the filter has settled on the tone by cycle 40, where THD is read.
+Vsignalp sourcep 0 dc 0.9 sin(0.9 0.1 2k 3.52m)
+Vsignaln sourcen 0 dc 0.9 sin(0.9 -0.1 2k 3.52m)
 Rinp sourcep inp 20k
 Rinn sourcen inn 20k
 
@@ -24,9 +26,9 @@ Cloadn outn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.vtune)
+save v(outp) v(outn) v(xdut.vtune) v(xdut.rst_n) v(xdut.reset)
 option klu
-tran 2u 3.02m 0 2u
-wrdata thd_tran.txt v(outp) v(outn) v(xdut.vtune)
+tran 2u 4.52m 0 2u
+wrdata thd_tran.txt v(outp) v(outn) v(xdut.vtune) v(xdut.rst_n) v(xdut.reset)
 .endc
 .end

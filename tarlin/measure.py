@@ -165,7 +165,8 @@ def _uniform(time, signal, start, stop, points):
 
 def _whole_periods(start, stop, frequency):
     periods = (stop - start) * frequency
-    if periods < 1 or abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+    # one period computed from sums of times can fall a few ulp below 1
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
         raise MeasureError(f"window holds {periods:.6g} periods of {frequency:g} Hz, not a whole number")
 
 

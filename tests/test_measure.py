@@ -122,6 +122,17 @@ def test_tone_window_must_hold_whole_periods():
         measure.tone_amplitude(time, np.sin(2 * math.pi * 2500 * time), 2500, 0.4e-3, 1.9e-3)
 
 
+def test_tone_window_of_one_period_from_sums_of_times():
+    time = jittered_time(5e-3, 50000)
+    start = 20e-6 + 40 / 1e4
+    stop = start + 1 / 2000
+    assert (stop - start) * 2000 < 1
+    signal = 0.2 * np.sin(2 * math.pi * 2000 * time)
+    assert measure.tone_amplitude(time, signal, 2000, start, stop) == pytest.approx(0.2, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, signal, 2000, start, start + 0.4 / 2000)
+
+
 def test_tone_window_outside_run_fails():
     time = jittered_time(2e-3, 20000)
     with pytest.raises(measure.MeasureError):
