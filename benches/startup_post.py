@@ -1,5 +1,3 @@
-"""Settling and common-mode errors after a supply ramp."""
-
 import argparse
 import os
 import sys
@@ -26,27 +24,29 @@ def main():
     parser.add_argument("--fref", type=float, required=True)
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    names = ["time", "v(xdut.vtune)", "v(xdut.vcm)"] + [net for pair in NODES.values() for net in pair]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    names = (["time", "v(xdut.vtune)", "v(xdut.vcm)", "v(xdut.rst_n)", "v(xdut.reset)"]
+             + [net for pair in NODES.values() for net in pair])
     tran = measure.read_table(folder / "startup_tran.txt", names, axis="time")
     time = tran["time"]
+    print(f"reset_cycles = {measure.reset_cycles(time, tran['v(xdut.rst_n)'], tran['v(xdut.reset)'], vdd / 2, args.fref):.3f}")
     print(f"vtune_ramp_end_v = {np.interp(RAMP, time, tran['v(xdut.vtune)']):.4f}")
     print(f"settle_cycles = {measure.settle_cycles(time, tran['v(xdut.vtune)'], 0.0, args.fref)}")
 
     stop = time[-1]
     start = stop - 1 / args.fref
     reference = measure.cycle_averages(time, tran["v(xdut.vcm)"], start, args.fref, 1)[0]
-    worst = 0.0
+    errors = {}
     for name, (positive, negative) in NODES.items():
         common = (tran[positive] + tran[negative]) / 2
-        error = (measure.cycle_averages(time, common, start, args.fref, 1)[0] - reference) * 1e3
-        print(f"cm_error_{name}_mv = {error:.2f}")
-        worst = max(worst, abs(error))
-    print(f"cm_error_mv = {worst:.2f}")
+        errors[name] = (measure.cycle_averages(time, common, start, args.fref, 1)[0] - reference) * 1e3
+        print(f"cm_error_{name}_mv = {errors[name]:.2f}")
+    print(f"cm_error_mv = {abs(measure.worst_magnitude(errors)[1]):.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, KeyError) as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         sys.exit(1)
