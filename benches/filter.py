@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
