@@ -53,6 +53,11 @@ review-figures:
 	signoff sim signoff/tarlin.toml gm_noise --corner tt --samples 0
 	signoff sim signoff/tarlin.toml gm_ac --corner tt --samples 0
 
+# Re-lock after mode changes at tt, outside CI: about ten whole-filter transients.
+.PHONY: mode-changes
+mode-changes: logic
+	signoff sim signoff/tarlin.toml mode_changes --corner tt --samples 0
+
 .PHONY: test run plots clean
 test: logic
 	$(PYTHON) -m pytest -q tests
