@@ -1,5 +1,3 @@
-"""One-device operating point of every kit MOSFET size that the blocks use."""
-
 import math
 import os
 import re

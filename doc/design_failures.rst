@@ -261,7 +261,8 @@ Benches
   measurement code refused the whole table, so that sample gave no figure.
   ``read_table`` now takes the time column's name, drops a row that repeats
   the time before it (keeping the later one) and still refuses a time that
-  runs backwards; two tests hold both.- **Compiled RTL not found.** signoff gives the project's root to a deck as
+  runs backwards; two tests hold both.
+- **Compiled RTL not found.** signoff gives the project's root to a deck as
   ``$ROOT`` but not to the cells it includes, so a ``d_cosim`` model inside
   the ``control`` subcircuit looked for ``$root/build/...``. Each
   whole-circuit deck now defines the model ``control_rtl`` itself.
@@ -273,3 +274,27 @@ Benches
   cannot set them aside, so 3 of the 10 mismatch samples of ``thd_10k`` and
   the tt run of ``startup`` gave no figure. Those decks now run through
   ``benches/cosim_deck.py``, which applies the same rule.
+- **Supply ramp from 0 V took half the startup run.** Below about 5 mV of
+  supply Newton failed on every step longer than 0.35 ns, and the run took
+  about 1200 points in its first microsecond and a second slow stretch at
+  15 to 50 us. The ramp now starts from the operating point at 10 mV, where
+  no device conducts yet. ``startup`` went from 462 s to 205 s at tt and
+  from 819 s to 143 s at ff_hot (``signoff sim ... startup`` at commit
+  5fcb5de against a clone of 9ab32af), with the same settling, common-mode
+  error and preset figures to within one cycle at the band edge.
+- **Lock depends on the time step (open).** With no tones and 12 points a
+  cycle the startup run locks VTUNE about 0.5% higher (0.2011 V) than with a
+  2 us step limit (0.2001 V). The filter bench's tones shorten its steps,
+  and it reads 0.2002 V. The cause is not studied yet.
+- **Compiled RTL path lowercased.** ngspice lowercases the ``.model`` line,
+  so under a folder with capital letters it printed "Unable to open input
+  file" and a co-simulator mismatch warning, exited 0, and ran with the
+  sequencer dead. Each co-simulated deck now copies the RTL into its run
+  folder and names it by a relative lowercase name, both log lines fail the
+  run, and a whole-circuit run whose RESET never falls fails. A clone under
+  /tmp/CapsTest ran ``filter_10k`` at tt with RESET 5.585 cycles (commit
+  408a524).
+- **A window of one period refused.** The THD window of exactly one 2 kHz
+  period, computed from sums of times, fell a few ulp short of a period
+  and the measurement refused it. The window is now rounded first, with a
+  test.

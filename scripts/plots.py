@@ -24,6 +24,36 @@ def response(folder):
     return ac["frequency"], ac["hre"] + 1j * ac["him"]
 
 
+def spans(cycles, level):
+    high = np.asarray(level) > 0.5
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    starts = [cycles[0]] if high[0] else []
+    stops = []
+    for edge in edges:
+        (stops if high[edge] else starts).append(cycles[edge + 1])
+    if high[-1]:
+        stops.append(cycles[-1])
+    return list(zip(starts, stops))
+
+
+# RESET and FAST from the 10 kHz run; the sequence counts the same cycles in both ranges.
+def shade_phases(axis, cycles, reset, fast, vdd):
+    reset_spans = spans(cycles, np.asarray(reset) / vdd)
+    fast_spans = spans(cycles, np.asarray(fast) / vdd)
+    for start, stop in reset_spans:
+        axis.axvspan(max(start, 0), stop, color="0.85", linewidth=0)
+    for start, stop in fast_spans:
+        axis.axvspan(start, stop, color="0.93", linewidth=0)
+    last = max([stop for _, stop in reset_spans + fast_spans], default=0)
+    labels = [("RESET", reset_spans), ("FAST", fast_spans)]
+    for text, found in labels:
+        if found:
+            start, stop = found[0]
+            axis.text((max(start, 0) + stop) / 2, 0.02, text, transform=axis.get_xaxis_transform(), ha="center",
+                      fontsize=7)
+    axis.text((last + 48) / 2, 0.02, "tracking", transform=axis.get_xaxis_transform(), ha="center", fontsize=7)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("ten_k", type=Path)
@@ -60,9 +90,12 @@ def main():
 
     # TUNING FROM EN
     figure, axis = plt.subplots(figsize=(6, 3))
-    for (label, fref), folder in zip(RANGES, folders):
-        tran = measure.read_table(folder / "filter_tran.txt", ["time", "v(xdut.vtune)"])
-        axis.plot((tran["time"] - ENABLE) * fref, tran["v(xdut.vtune)"], linewidth=0.8, label=f"{label} range")
+    for index, ((label, fref), folder) in enumerate(zip(RANGES, folders)):
+        tran = measure.read_table(folder / "filter_tran.txt", ["time", "v(xdut.vtune)", "v(xdut.reset)", "v(xdut.fast)"])
+        cycles = (tran["time"] - ENABLE) * fref
+        axis.plot(cycles, tran["v(xdut.vtune)"], linewidth=0.8, label=f"{label} range")
+        if index == 0:
+            shade_phases(axis, cycles, tran["v(xdut.reset)"], tran["v(xdut.fast)"], vdd=float(np.max(tran["v(xdut.reset)"])))
     axis.set_xlim(-1, 48)
     axis.set_xlabel("reference cycles from EN")
     axis.set_ylabel("VTUNE (V)")

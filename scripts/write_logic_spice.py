@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Write the synthesised sequencer as a SPICE subcircuit of sky130_fd_sc_hd cells."""
 
 import argparse
 import json

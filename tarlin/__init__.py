@@ -1,1 +1,0 @@
-"""Measurement code for the Tarlin filter benches."""

@@ -1,5 +1,3 @@
-"""Equiripple linear-phase lowpass prototype, fitted from its definition."""
-
 from dataclasses import dataclass
 
 import numpy as np

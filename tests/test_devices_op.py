@@ -1,5 +1,3 @@
-"""Size collection of the devices_op bench."""
-
 import importlib.util
 from pathlib import Path
 
