@@ -14,7 +14,7 @@ from tarlin import loopgain, measure, netlist  # noqa: E402
 TUNE_ENDS = (0.15, 0.30)
 BIAS = """Vdd vdd 0 {vdd}
 Ibias 0 ibias 100n
-Xbias ibias vdd vcm rstn pb pc nb vdd 0 bias
+Xbias ibias vdd vtune vcm rstn pb pc nb vdd 0 bias
 """
 
 

@@ -1,4 +1,4 @@
-.subckt bias IBIAS EN VCM RST_N PB PC NB VDD VSS
+.subckt bias IBIAS EN VTUNE VCM RST_N PB PC NB VDD VSS
 
 * ENABLE BUFFERS
 Xenb_p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ logic, twice nfet width
@@ -40,33 +40,37 @@ Cw_pb PB VSS 20f $ wire estimate
 Cw_pc PC VSS 20f $ wire estimate
 Cw_nb NB VSS 20f $ wire estimate
 
-* VCM DIVIDER
-* Each diode has its body on its own source, so the two halves match at any supply.
-Xvcm_on vct ENB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop under 1 mV
-Xvcm_top vcm_div vcm_div vct vct sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 11 nA at tt, 86 nA at ff_hot
-Xvcm_bot vcb vcb vcm_div vcm_div sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the top diode
-Xvcm_gnd vcb ENP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, drop under 1 mV
-* Equal halves to each rail hold VCM at VDD/2 while the supply ramps.
-Xvcm_dech VDD VCM sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF, holds VCM against the clamp currents
-Xvcm_decl VCM VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF
-Cw_vct vct VSS 5f $ wire estimate
-Cw_vcb vcb VSS 5f $ wire estimate
-Cw_vcm VCM VSS 20f $ wire estimate
-Cw_vcm_div vcm_div VSS 5f $ wire estimate
+* VCM REFERENCE
+* An lvt strip of M1 carries a fixed current with its source held at VTUNE, so that VCM sits
+* at VT + VTUNE + VM and the cells' M1 keep the same triode depth at every corner.
+Xvref_1 VCM VCM vref_1 VSS sky130_fd_pr__nfet_01v8_lvt W=1.27 L=19 ad=0.3683 as=0.3683 pd=3.12 ps=3.12 $ one strip of M1, L 76 as four
+Xvref_2 vref_1 VCM vref_2 VSS sky130_fd_pr__nfet_01v8_lvt W=1.27 L=19 ad=0.3683 as=0.3683 pd=3.12 ps=3.12 $ series part of L 76
+Xvref_3 vref_2 VCM vref_3 VSS sky130_fd_pr__nfet_01v8_lvt W=1.27 L=19 ad=0.3683 as=0.3683 pd=3.12 ps=3.12 $ series part of L 76
+Xvref_4 vref_3 VCM vrs VSS sky130_fd_pr__nfet_01v8_lvt W=1.27 L=19 ad=0.3683 as=0.3683 pd=3.12 ps=3.12 $ series part of L 76
+Xvref_sink1 vrs NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NB at one fifth, two and a half give 60 nA for VM 0.15 V
+Xvref_sink2 vrs NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated sink
+Xvref_sink3 vrs NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half sink trims VM
+Cw_vref_1 vref_1 VSS 2f $ wire estimate
+Cw_vref_2 vref_2 VSS 2f $ wire estimate
+Cw_vref_3 vref_3 VSS 2f $ wire estimate
+Cw_vrs vrs VSS 5f $ wire estimate
 
 * VCM BUFFER
-* The divider is several MOhm, and the tune block's DC restores put nA of f_ref current
-* into VCM, which moved the lock point by 5%. The follower holds VCM to 1/gm, 170 kOhm.
-Xvbuf_t1 vbt NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NB unit, four give 0.4 uA
-Xvbuf_t2 vbt NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated NB unit
-Xvbuf_t3 vbt NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated NB unit
-Xvbuf_t4 vbt NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated NB unit
-Xvbuf_a vbm vcm_div vbt VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input, weak inversion for gm
-Xvbuf_b VCM VCM vbt VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower input, matches
-Xvbuf_ma vbm vbm VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
-Xvbuf_mb VCM vbm VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output
+* A PMOS pair holds the strip's source at VTUNE. The tune block's DC restores put nA of
+* f_ref current into VCM, so the line is driven by this loop, about 200 kOhm, not by the strip.
+Xvbuf_t1 vbt PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PB unit, four give 0.4 uA
+Xvbuf_t2 vbt PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated PB unit
+Xvbuf_t3 vbt PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated PB unit
+Xvbuf_t4 vbt PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated PB unit
+Xvbuf_a vbm VTUNE vbt VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input, offset area
+Xvbuf_b VCM vrs vbt VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feedback input, matches
+Xvbuf_ma vbm vbm VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
+Xvbuf_mb VCM vbm VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output
+Xvcm_dech VDD VCM sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF, dominant pole and clamp kickback
+Xvcm_decl VCM VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF
 Cw_vbt vbt VSS 5f $ wire estimate
 Cw_vbm vbm VSS 5f $ wire estimate
+Cw_vcm VCM VSS 20f $ wire estimate
 
 * SUPPLY DETECTOR
 * The stack conducts 20 nA near 1.3 V at every corner and then beats the NB sink.

@@ -1,7 +1,7 @@
 .subckt tarlin INP INN OUTP OUTN REF IBIAS RANGE EN READY VDD VSS
 
 * BLOCKS
-Xbias IBIAS EN VCM RST_N PB PC NB VDD VSS bias
+Xbias IBIAS EN VTUNE VCM RST_N PB PC NB VDD VSS bias
 Xfilter INP INN OUTP OUTN VTUNE VCM RNG RNG_B PB PC NB VDD VSS filter
 Xtune REF VTUNE VCM RNG RNG_B RESET FAST REFCLK PB PC NB VDD VSS tune
 Xcontrol REFCLK RST_N RANGE RNG RNG_B RESET FAST READY VDD VSS control

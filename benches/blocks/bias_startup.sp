@@ -5,8 +5,9 @@ Ven en_src 0 PWL(0 0 {ramp} {vdd} 450u {vdd} 450.1u 0 550u 0 550.1u {vdd})
 Ren en_src en 10k
 Ibias 0 ibias 100n
 Cpin ibias 0 1p
+Vtune vtune 0 0.2
 
-Xdut ibias en vcm rst_n pb pc nb vdd 0 bias
+Xdut ibias en vtune vcm rst_n pb pc nb vdd 0 bias
 
 * LOADS
 * one measured unit of each kind, plus gate area for the rest of the chip
@@ -48,12 +49,11 @@ meas tran idd_all avg i(vdd) from=350u to=440u
 let pb_load_na = ipb * 1e9
 let nb_load_na = inb * 1e9
 let pb_vsd_mv = (vdd_run - vsrc) * 1e3
-let vcm_error_mv = (vcm_run - vdd_run / 2) * 1e3
 let idd_ua = (-idd_all - ipb) * 1e6
 echo "pb_load_na = $&pb_load_na"
 echo "nb_load_na = $&nb_load_na"
 echo "pb_vsd_mv = $&pb_vsd_mv"
-echo "vcm_error_mv = $&vcm_error_mv"
+echo "vcm_v = $&vcm_run"
 echo "rst_run_v = $&rst_run"
 echo "idd_ua = $&idd_ua"
 

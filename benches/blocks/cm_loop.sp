@@ -6,10 +6,10 @@ Vtune vtune 0 0.2
 * BIAS BLOCK OF ONE RIG, WIRED AS IN THE WHOLE CIRCUIT
 * Both injections of a loop run in the same analysis, so each rig has its own bias block:
 * a shared line would carry one rig's injection into the other.
-.subckt rig_bias vdd vcm pb pc nb
+.subckt rig_bias vdd vtune vcm pb pc nb
 Ibias 0 ibias 100n
 Ren vdd en 1k
-Xbias ibias en vcm rst_n pb pc nb vdd 0 bias
+Xbias ibias en vtune vcm rst_n pb pc nb vdd 0 bias
 Cw_vcm vcm 0 50f
 Cw_pb pb 0 50f
 Cw_pc pc 0 50f
@@ -18,7 +18,7 @@ Cw_nb nb 0 50f
 
 * B NODE OF BIQUAD 1: FORWARD CELL, DETECTOR, FEEDBACK CELL AND NEXT-STAGE GATE LOADS
 .subckt rig_b1 vdd vtune bp bn sp sn
-Xbias vdd vcm pb pc nb rig_bias
+Xbias vdd vtune vcm pb pc nb rig_bias
 * The held outputs sit on a follower of VCM, so that the VCM line carries no cell current.
 Eo o 0 vcm 0 1
 Xforward vcm vcm bp bn vtune vbpb pb pc vdd 0 gm_cell
@@ -34,7 +34,7 @@ Cgn bn 0 1.92p
 
 * B NODE OF BIQUAD 2, THE SMALLEST CM CAPACITANCE
 .subckt rig_b2 vdd vtune bp bn sp sn
-Xbias vdd vcm pb pc nb rig_bias
+Xbias vdd vtune vcm pb pc nb rig_bias
 Eo o 0 vcm 0 1
 Xforward vcm vcm bp bn vtune vbpb pb pc vdd 0 gm_cell
 Xcontrol vcm vcm sp sn vcm vtune vbpb pb pc nb vdd 0 cm_control
@@ -80,7 +80,7 @@ Cw_VBP VBP VSS 20f $ wire estimate
 .ends cm_control_core_open
 
 .subckt rig_r vdd vtune driver load
-Xbias vdd vcm pb pc nb rig_bias
+Xbias vdd vtune vcm pb pc nb rig_bias
 Eo o 0 vcm 0 1
 Xcore vcm vcm vtune vbp sr pb pc vdd 0 driver load cm_control_core_open
 Xcell vcm vcm o o vtune vbp pb pc vdd 0 gm_cell

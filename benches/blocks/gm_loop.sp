@@ -75,7 +75,7 @@ Cw_GN GN VSS 5f $ wire estimate
 .subckt loop_rig vdd vtune driver load
 Ibias 0 ibias 100n
 Ren vdd en 1k
-Xbias ibias en vcm rst_n pb pc nb vdd 0 bias
+Xbias ibias en vtune vcm rst_n pb pc nb vdd 0 bias
 Cw_vcm vcm 0 50f
 Cw_pb pb 0 50f
 Cw_pc pc 0 50f

@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 * BIAS BLOCK
 Ibias 0 ibias 100n
 Ren vdd en 1k
-Xbias ibias en vcm rst_n pb pc nb vdd 0 bias
+Xbias ibias en vtune vcm rst_n pb pc nb vdd 0 bias
 Cw_vcm vcm 0 50f
 Cw_pb pb 0 50f
 Cw_pc pc 0 50f

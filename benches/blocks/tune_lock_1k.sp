@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Vbias vbias 0 {vdd}
 Ibias 0 ibias 100n
 Ren vbias en 1k
-Xbias ibias en vcm rst_n pb pc nb vbias 0 bias
+Xbias ibias en vtune vcm rst_n pb pc nb vbias 0 bias
 Cw_vcm vcm 0 50f
 Cw_pb pb 0 50f
 Cw_pc pc 0 50f

@@ -5,7 +5,7 @@ tune lock from displaced initial conditions, 10 kHz range
 Vdd vdd 0 {vdd}
 Ibias 0 ibias 100n
 Ren vdd en 1k
-Xbias ibias en vcm rst_n pb pc nb vdd 0 bias
+Xbias ibias en vtune vcm rst_n pb pc nb vdd 0 bias
 Cw_vcm vcm 0 50f
 Cw_pb pb 0 50f
 Cw_pc pc 0 50f
