@@ -93,6 +93,10 @@ echo "bq1_10k_f0_err_pct = $&bq1_10k_f0_err_pct"
 echo "bq1_10k_q = $&bq1_10k_q"
 echo "bq1_10k_q_err_pct = $&bq1_10k_q_err_pct"
 echo "bq1_10k_dc_gain = $&bq1_10k_dc_gain"
+let w0_rad_s = w0
+let q_error_pct = bq1_10k_q_err_pct
+echo "w0_rad_s = $&w0_rad_s"
+echo "q_error_pct = $&q_error_pct"
 
 meas ac raw_ra find r2 at=3966.25
 meas ac raw_rb find r2 at=7932.5

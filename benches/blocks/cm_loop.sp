@@ -70,13 +70,15 @@ XMOR GR DR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2
 XCCR GR VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ dominant pole of the replica loop
 
 * CASCODED DIODE
-XMSR SR VBP VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the cell source
+XMSR1 SR VBP MSR_1 VDD sky130_fd_pr__pfet_01v8 W=8 L=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the cell source
+XMSR2 MSR_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series part
 XMCR VBP PC SR VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the cell cascode
 
 * WIRING
 Cw_XR XR VSS 5f $ wire estimate
 Cw_GR GR VSS 5f $ wire estimate
 Cw_VBP VBP VSS 20f $ wire estimate
+Cw_MSR_1 MSR_1 VSS 2f $ wire estimate
 .ends cm_control_core_open
 
 .subckt rig_r vdd vtune driver load

@@ -35,31 +35,65 @@ XM2P OUTP GPM XP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58
 XM2N OUTN GN XN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, high gm2 for the X pole
 
 * REGULATION AMPLIFIER P
-XMTP1 TP PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PB unit, three give 0.3 uA
+XMTP1 TP PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PB unit, four give 0.4 uA for the pair's gm
 XMTP2 TP PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated PB unit
 XMTP3 TP PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated PB unit
-XMAP GP XP TP VDD sky130_fd_pr__pfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ offset and flicker area
-XMBP DP VTUNE TP VDD sky130_fd_pr__pfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ offset and flicker area
-XMLP DP DP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long mirror, low gm for noise and offset
-XMOP GP DP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long mirror, low gm for noise and offset
-XMZP1 GP VDD ZP1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode zero resistor
-XCCP ZP1 VSS sky130_fd_pr__cap_mim_m3_1 W=9.4 L=9.4 $ dominant pole, loop unity gain near 1.1 MHz
+XMTP4 TP PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated PB unit
+XMAP GP XP TP VDD sky130_fd_pr__pfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ weak inversion, area for flicker
+XMBP DP VTUNE TP VDD sky130_fd_pr__pfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches the feedback input
+XMLP DP DP MLPS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode, degenerated
+XMLPD1 MLPS VDD MLPD_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 1 MOhm as six, sets the mirror gm near 0.7 uS
+XMLPD2 MLPD_1 VDD MLPD_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMLPD3 MLPD_2 VDD MLPD_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMLPD4 MLPD_3 VDD MLPD_4 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMLPD5 MLPD_4 VDD MLPD_5 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMLPD6 MLPD_5 VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMOP GP DP MOPS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror output, degenerated
+XMOPD1 MOPS VDD MOPD_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 1 MOhm as six
+XMOPD2 MOPD_1 VDD MOPD_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMOPD3 MOPD_2 VDD MOPD_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMOPD4 MOPD_3 VDD MOPD_4 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMOPD5 MOPD_4 VDD MOPD_5 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMOPD6 MOPD_5 VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMZP GP VDD ZP VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode zero resistor
+* The mirror pole sits near 30 kHz on purpose. Above it only half of the pair current
+* reaches GP, so the loop crosses unity below the X pole while the 10 kHz gain holds.
+XCDP DP VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF
+XCCP ZP VSS sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 $ dominant pole, 10 kHz loop gain above 110
 
 * REGULATION AMPLIFIER N
-XMTN1 TN PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PB unit, three give 0.3 uA
+XMTN1 TN PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PB unit, four give 0.4 uA for the pair's gm
 XMTN2 TN PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated PB unit
 XMTN3 TN PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated PB unit
-XMAN GN XN TN VDD sky130_fd_pr__pfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ offset and flicker area
-XMBN DN VTUNE TN VDD sky130_fd_pr__pfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ offset and flicker area
-XMLN DN DN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long mirror, low gm for noise and offset
-XMON GN DN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long mirror, low gm for noise and offset
-XMZN1 GN VDD ZN1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode zero resistor
-XCCN ZN1 VSS sky130_fd_pr__cap_mim_m3_1 W=9.4 L=9.4 $ dominant pole, loop unity gain near 1.1 MHz
+XMTN4 TN PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ repeated PB unit
+XMAN GN XN TN VDD sky130_fd_pr__pfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ weak inversion, area for flicker
+XMBN DN VTUNE TN VDD sky130_fd_pr__pfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches the feedback input
+XMLN DN DN MLNS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode, degenerated
+XMLND1 MLNS VDD MLND_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 1 MOhm as six, sets the mirror gm near 0.7 uS
+XMLND2 MLND_1 VDD MLND_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMLND3 MLND_2 VDD MLND_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMLND4 MLND_3 VDD MLND_4 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMLND5 MLND_4 VDD MLND_5 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMLND6 MLND_5 VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMON GN DN MONS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror output, degenerated
+XMOND1 MONS VDD MOND_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ deep triode, 1 MOhm as six
+XMOND2 MOND_1 VDD MOND_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMOND3 MOND_2 VDD MOND_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMOND4 MOND_3 VDD MOND_4 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMOND5 MOND_4 VDD MOND_5 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMOND6 MOND_5 VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series part
+XMZN GN VDD ZN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode zero resistor
+* The mirror pole sits near 30 kHz on purpose. Above it only half of the pair current
+* reaches GN, so the loop crosses unity below the X pole while the 10 kHz gain holds.
+XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF
+XCCN ZN VSS sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 $ dominant pole, 10 kHz loop gain above 110
 
 * PMOS SOURCES
-XMSP SP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong inversion and area for low noise, 1:1 with replica diode
+XMSP1 SP VBP MSP_1 VDD sky130_fd_pr__pfet_01v8 W=8 L=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 0.4 keeps VBP above VTUNE 0.3 V at ss_cold, L 20 as two for flicker area
+XMSP2 MSP_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series part
 XMCP OUTP PC SP VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low VSG leaves 0.2 V on the source
-XMSN SN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong inversion and area for low noise, 1:1 with replica diode
+XMSN1 SN VBP MSN_1 VDD sky130_fd_pr__pfet_01v8 W=8 L=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 0.4 keeps VBP above VTUNE 0.3 V at ss_cold, L 20 as two for flicker area
+XMSN2 MSN_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series part
 XMCN OUTN PC SN VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low VSG leaves 0.2 V on the source
 
 * WIRING
@@ -67,6 +101,32 @@ Cw_XP XP VSS 5f $ wire estimate
 Cw_XN XN VSS 5f $ wire estimate
 Cw_GP GP VSS 5f $ wire estimate
 Cw_GN GN VSS 5f $ wire estimate
+Cw_MLPS MLPS VSS 2f $ wire estimate
+Cw_MLPD_1 MLPD_1 VSS 2f $ wire estimate
+Cw_MLPD_2 MLPD_2 VSS 2f $ wire estimate
+Cw_MLPD_3 MLPD_3 VSS 2f $ wire estimate
+Cw_MLPD_4 MLPD_4 VSS 2f $ wire estimate
+Cw_MLPD_5 MLPD_5 VSS 2f $ wire estimate
+Cw_MOPS MOPS VSS 2f $ wire estimate
+Cw_MOPD_1 MOPD_1 VSS 2f $ wire estimate
+Cw_MOPD_2 MOPD_2 VSS 2f $ wire estimate
+Cw_MOPD_3 MOPD_3 VSS 2f $ wire estimate
+Cw_MOPD_4 MOPD_4 VSS 2f $ wire estimate
+Cw_MOPD_5 MOPD_5 VSS 2f $ wire estimate
+Cw_MLNS MLNS VSS 2f $ wire estimate
+Cw_MLND_1 MLND_1 VSS 2f $ wire estimate
+Cw_MLND_2 MLND_2 VSS 2f $ wire estimate
+Cw_MLND_3 MLND_3 VSS 2f $ wire estimate
+Cw_MLND_4 MLND_4 VSS 2f $ wire estimate
+Cw_MLND_5 MLND_5 VSS 2f $ wire estimate
+Cw_MONS MONS VSS 2f $ wire estimate
+Cw_MOND_1 MOND_1 VSS 2f $ wire estimate
+Cw_MOND_2 MOND_2 VSS 2f $ wire estimate
+Cw_MOND_3 MOND_3 VSS 2f $ wire estimate
+Cw_MOND_4 MOND_4 VSS 2f $ wire estimate
+Cw_MOND_5 MOND_5 VSS 2f $ wire estimate
+Cw_MSP_1 MSP_1 VSS 2f $ wire estimate
+Cw_MSN_1 MSN_1 VSS 2f $ wire estimate
 .ends gm_cell_open
 
 * ONE RIG A INJECTION, EACH WITH ITS OWN BIAS BLOCK
