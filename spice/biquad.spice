@@ -15,23 +15,41 @@ Xcontrol_b AP AN OUTP OUTN VCM VTUNE VBPB PB PC NB VDD VSS cm_control
 XCA1 AP AN sky130_fd_pr__cap_mim_m3_1 W=30 L=24.29 $ node A less its gate loads
 XCA2 AP AN sky130_fd_pr__cap_mim_m3_1 W=30 L=24.29 $ repeated plate
 XCA3 AP AN sky130_fd_pr__cap_mim_m3_1 W=30 L=24.29 $ repeated plate
-XCB1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=28.75 $ node B less its gate loads
-XCB2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=28.75 $ repeated plate
-XCB3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=28.75 $ repeated plate
-XCB4 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=28.75 $ repeated plate
-XCB5 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=28.75 $ repeated plate
-XCB6 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=28.75 $ repeated plate
-XCB7 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=28.75 $ repeated plate
-XCB8 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=28.75 $ repeated plate
-XCB9 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=28.75 $ repeated plate
-XCB10 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=28.75 $ repeated plate
-XCB11 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=28.75 $ repeated plate
+XCB1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=21 $ node B less its gate loads and MOS capacitors
+XCB2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=21 $ repeated plate
+XCB3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=21 $ repeated plate
+XCB4 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=21 $ repeated plate
+XCB5 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=21 $ repeated plate
+XCB6 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=21 $ repeated plate
+XCB7 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=21 $ repeated plate
+XCB8 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=21 $ repeated plate
+XCB9 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=21 $ repeated plate
+XCB10 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=21 $ repeated plate
+XCB11 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=30 L=21 $ repeated plate
 XCGAP1 AP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=7.18 $ common-mode dominant pole
 XCGAN1 AN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=7.18 $ common-mode dominant pole
 XCGBP1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=15.75 $ common-mode dominant pole
 XCGBP2 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=15.75 $ repeated plate
 XCGBN1 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=15.75 $ common-mode dominant pole
 XCGBN2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=15.75 $ repeated plate
+
+* NODE B MOS CAPACITORS
+* Part of node B is an lvt inversion capacitor, so that nodes A and B carry the same share
+* of MOS capacitance and their ratio, which sets Q, holds over the MIM corner.
+XCMBP1 VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ inversion capacitor, 7 give node B the share of node A
+XCMBP2 VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ repeated capacitor
+XCMBP3 VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ repeated capacitor
+XCMBP4 VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ repeated capacitor
+XCMBP5 VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ repeated capacitor
+XCMBP6 VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ repeated capacitor
+XCMBP7 VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ repeated capacitor
+XCMBN1 VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ inversion capacitor, 7 give node B the share of node A
+XCMBN2 VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ repeated capacitor
+XCMBN3 VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ repeated capacitor
+XCMBN4 VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ repeated capacitor
+XCMBN5 VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ repeated capacitor
+XCMBN6 VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ repeated capacitor
+XCMBN7 VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ repeated capacitor
 
 * RANGE BANK A
 XSNAP1 AP RNG_B AP1 VSS sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ one switch for the nine units, R_on scaled with their capacitance

@@ -21,8 +21,10 @@ XM1NB3 M1NB_2 INN M1NB_3 VSS sky130_fd_pr__nfet_01v8_lvt W=1.27 L=19 ad=0.3683 a
 XM1NB4 M1NB_3 INN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.27 L=19 ad=0.3683 as=0.3683 pd=3.12 ps=3.12 $ series part of L 76
 
 * CGD NEUTRALISATION
-XCNP INN XP sky130_fd_pr__cap_mim_m3_1 W=18 L=18 $ cancels M1 gate-drain charge at 10 kHz
-XCNN INP XN sky130_fd_pr__cap_mim_m3_1 W=18 L=18 $ cancels M1 gate-drain charge at 10 kHz
+* lvt inversion capacitors from the opposite input to X track M1's gate-drain charge over the
+* MOS corner, which a MIM does not.
+XCNP XP INN XP VSS sky130_fd_pr__nfet_01v8_lvt W=4.75 L=20 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 $ sized for zero phase lag at 16 kHz
+XCNN XN INP XN VSS sky130_fd_pr__nfet_01v8_lvt W=4.75 L=20 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 $ sized for zero phase lag at 16 kHz
 
 * CASCODES
 XM2P OUTP GP XP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, high gm2 for the X pole
@@ -53,7 +55,7 @@ XMZP GP VDD ZP VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 p
 * The mirror pole sits near 30 kHz on purpose. Above it only half of the pair current
 * reaches GP, so the loop crosses unity below the X pole while the 10 kHz gain holds.
 XCDP DP VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF
-XCCP ZP VSS sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 $ dominant pole, 10 kHz loop gain above 110
+XCCP ZP VSS sky130_fd_pr__cap_mim_m3_1 W=9.75 L=9.75 $ dominant pole, 10 kHz loop gain above 100
 
 * REGULATION AMPLIFIER N
 XMTN1 TN PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PB unit, four give 0.4 uA for the pair's gm
@@ -80,7 +82,7 @@ XMZN GN VDD ZN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 p
 * The mirror pole sits near 30 kHz on purpose. Above it only half of the pair current
 * reaches GN, so the loop crosses unity below the X pole while the 10 kHz gain holds.
 XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF
-XCCN ZN VSS sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 $ dominant pole, 10 kHz loop gain above 110
+XCCN ZN VSS sky130_fd_pr__cap_mim_m3_1 W=9.75 L=9.75 $ dominant pole, 10 kHz loop gain above 100
 
 * PMOS SOURCES
 XMSP1 SP VBP MSP_1 VDD sky130_fd_pr__pfet_01v8 W=8 L=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 0.4 keeps VBP above VTUNE 0.3 V at ss_cold, L 20 as two for flicker area
