@@ -6,10 +6,10 @@ Vtune vtune 0 0.2
 * BIAS BLOCK OF ONE RIG, WIRED AS IN THE WHOLE CIRCUIT
 * Both injections of a loop run in the same analysis, so each rig has its own bias block:
 * a shared line would carry one rig's injection into the other.
-.subckt rig_bias vdd vcm pb pc nb
+.subckt rig_bias vdd vtune vcm pb pc nb
 Ibias 0 ibias 100n
 Ren vdd en 1k
-Xbias ibias en vcm rst_n pb pc nb vdd 0 bias
+Xbias ibias en vtune vcm rst_n pb pc nb vdd 0 bias
 Cw_vcm vcm 0 50f
 Cw_pb pb 0 50f
 Cw_pc pc 0 50f
@@ -18,7 +18,7 @@ Cw_nb nb 0 50f
 
 * B NODE OF BIQUAD 1: FORWARD CELL, DETECTOR, FEEDBACK CELL AND NEXT-STAGE GATE LOADS
 .subckt rig_b1 vdd vtune bp bn sp sn
-Xbias vdd vcm pb pc nb rig_bias
+Xbias vdd vtune vcm pb pc nb rig_bias
 * The held outputs sit on a follower of VCM, so that the VCM line carries no cell current.
 Eo o 0 vcm 0 1
 Xforward vcm vcm bp bn vtune vbpb pb pc vdd 0 gm_cell
@@ -34,7 +34,7 @@ Cgn bn 0 1.92p
 
 * B NODE OF BIQUAD 2, THE SMALLEST CM CAPACITANCE
 .subckt rig_b2 vdd vtune bp bn sp sn
-Xbias vdd vcm pb pc nb rig_bias
+Xbias vdd vtune vcm pb pc nb rig_bias
 Eo o 0 vcm 0 1
 Xforward vcm vcm bp bn vtune vbpb pb pc vdd 0 gm_cell
 Xcontrol vcm vcm sp sn vcm vtune vbpb pb pc nb vdd 0 cm_control
@@ -70,17 +70,19 @@ XMOR GR DR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2
 XCCR GR VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ dominant pole of the replica loop
 
 * CASCODED DIODE
-XMSR SR VBP VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the cell source
+XMSR1 SR VBP MSR_1 VDD sky130_fd_pr__pfet_01v8 W=8 L=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the cell source
+XMSR2 MSR_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series part
 XMCR VBP PC SR VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the cell cascode
 
 * WIRING
 Cw_XR XR VSS 5f $ wire estimate
 Cw_GR GR VSS 5f $ wire estimate
 Cw_VBP VBP VSS 20f $ wire estimate
+Cw_MSR_1 MSR_1 VSS 2f $ wire estimate
 .ends cm_control_core_open
 
 .subckt rig_r vdd vtune driver load
-Xbias vdd vcm pb pc nb rig_bias
+Xbias vdd vtune vcm pb pc nb rig_bias
 Eo o 0 vcm 0 1
 Xcore vcm vcm vtune vbp sr pb pc vdd 0 driver load cm_control_core_open
 Xcell vcm vcm o o vtune vbp pb pc vdd 0 gm_cell
