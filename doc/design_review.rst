@@ -158,9 +158,7 @@ Review of the first circuit
 ---------------------------
 
 The landed first circuit was read as netlists and waveforms and its claims
-were rerun bench by bench. Findings C5 to C7 (THD while VTUNE ramps, noise
-and the neutralisation over corners) are carried by the work on corners and
-are not listed here yet.
+were rerun bench by bench.
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +216,27 @@ are not listed here yet.
        clean-clone CI run of commit d06e1f0.
      - Rows ``cutoff_10k``, ``cutoff_1k`` (met), ``cutoff_10k_mismatch``
        and ``cutoff_1k_mismatch`` (still open).
+   * - C5
+     - ``thd_10k`` read -32.6 dB at tt because its window covered REF
+       cycles 20 to 30, inside FAST, while VTUNE still ramped.
+     - serious
+     - The window is one whole period of the 2 kHz tone from cycle 40
+       after EN, after lock, with tuning live. H2 to H5 and the REF spur
+       are printed apart.
+     - Rows ``thd_10k`` and ``thd_10k_mismatch``. @@C5
+   * - C6
+     - Regulation amplifier mirrors and unsaturated PMOS sources set the
+       noise (210 uV at tt against 150 uV).
+     - serious
+     - See D1, which found that sizing alone cannot close the row.
+     - Row ``noise_10k``, and the split by device group that
+       ``filter_10k`` prints at its corner. @@C6
+   * - C7
+     - The MIM neutralisation moves with the cap corner, not with the MOS
+       Cgd that it cancels (-6.1 mrad at ss_cold, +7.4 at ff_hot).
+     - serious
+     - @@C7fix
+     - Row ``cell_phase_lag`` (``gm_ac``) at every corner. @@C7
    * - C8
      - The nfet_01v8 and pfet_01v8 bin at W 0.42 um, L 20 um has a negative
        PCLM at the ss process, so no ss_cold run found an operating point.
@@ -225,3 +244,142 @@ are not listed here yet.
      - Those devices moved to W 0.5 um, and the pfet W 1 um, L 20 um devices
        that share the fault moved to W 1.1 um.
      - Row ``device_operating_points`` (``devices_op``) at every corner.
+
+Review of the tuned circuit
+---------------------------
+
+The circuit whose loop locked within 3.3% at tt, ss_cold and ff_hot was read
+as netlists and waveforms, with small decks around single cells, the
+filter's held-VTUNE noise copy and 60-device mismatch runs of each device
+size. Its figures are from the schematic at commit a0c84ba.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - ``noise_10k`` read 290 uV at ff_hot. The regulation amplifiers gave
+       65% of the noise power, because their noise reaches M1's current
+       through (VGS - VT - VTUNE)/VTUNE, 1.44 at ff_hot with the internal
+       common mode at VDD/2. Noiseless amplifiers still left 171 uV.
+     - serious
+     - VCM is referred to an nfet_01v8_lvt threshold in the bias block
+       (VT + VTUNE + VM, VM near 0.15 V). @@D1fix
+     - Row ``noise_10k`` at every corner and the split by device group
+       printed by ``filter_10k``. @@D1
+   * - D2
+     - The cutoff spread from -15.2% to +3.4% (10 kHz) over the mismatch
+       samples. The replica's output offset on its 29 MOhm loss chain
+       (about 110 mV sigma) always moves the lock low, and the detector
+       terms were about 0.9% sigma each.
+     - serious
+     - @@D2fix
+     - Rows ``cutoff_10k_mismatch`` and ``cutoff_1k_mismatch``, and
+       ``tune_offset``, which prints each term's share. @@D2
+   * - D3
+     - ``loops`` broke one detector gate while the reference pair closed
+       the loop through the shared tail, so its 167 to 178 degrees were not
+       margins.
+     - serious
+     - Each common-mode loop is broken at the detector's output into the
+       replica diode, where all of the loop passes, and its DC sign is
+       printed beside its margin.
+     - Row ``phase_margin_common_mode`` and the sign figures of ``loops``.
+       @@D3
+   * - D4
+     - The first biquad's Q read +1.47% at ff_hot against the 1.5% that
+       the drawn block is allowed, because the neutralisation did not
+       track.
+     - serious
+     - @@D4fix
+     - ``biquad_ac`` prints ``q_error_pct`` and w0 at its corner. @@D4
+   * - D5
+     - Under a folder with capital letters the compiled RTL was not found,
+       because ngspice lowercases the ``.model`` line, and the run went on
+       with the sequencer dead.
+     - serious
+     - Each co-simulated deck runs a lowercase copy of the RTL in its own
+       run folder, by a relative name. A run fails on any log line that
+       says a file could not be opened, and a whole-circuit run fails when
+       RESET never falls.
+     - ``tests/test_spicelog.py`` and the RESET checks of ``filter_10k``,
+       ``filter_1k`` and ``startup``. @@D5
+   * - D6
+     - The cutoff rows took the -3 dB frequency, while the specification
+       takes cutoff from the AC phase (+1.09% against -3.50% at ff_hot).
+     - moderate
+     - ``cutoff_error_pct`` is the frequency at which the differential
+       phase reaches the prototype's phase at its -3 dB cutoff, and
+       ``cutoff_magnitude_error_pct`` is printed beside it. The magnitude
+       error and the delay spread take the phase cutoff as their band edge.
+     - Rows ``cutoff_10k`` and ``cutoff_1k``, and ``tests/test_measure.py``.
+       @@D6
+   * - D7
+     - ``thd_10k`` was still read in cycles 20 to 30, before VTUNE settles
+       at ss_cold.
+     - moderate
+     - See C5.
+     - Row ``thd_10k``.
+   * - D8
+     - ``startup`` took 952 s at ff_hot and set the CI time.
+     - moderate
+     - @@D8fix
+     - The run times of ``startup`` in the CI log. @@D8
+
+Review of the architecture change
+---------------------------------
+
+The change above was read, with the specification and the plan, by one
+reviewer who worked by hand calculation from the plan's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - With VCM near 0.80 V, feeding every cell on node A from the input
+       cell's replica at 0.9 V would push A1 to about 1.0 V.
+     - serious
+     - The feedback and Q cells of node A share a replica gated at VCM, so
+       node A settles at VCM. The input cell's own replica senses the pins.
+     - ``startup`` (row ``startup_common_mode``, which reads the A nodes)
+       and ``noise_10k``.
+   * - E2
+     - 10 to 15% more capacitance and current cannot close the noise
+       budget. Thermal and flicker noise scale differently.
+     - serious
+     - Thermal (114 uV) and flicker (70 uV) are budgeted apart in the
+       design notes. @@E2fix
+     - Row ``noise_10k`` and the printed split. @@E2
+   * - E3
+     - An integrating replica servo that RNG does not switch errs tenfold
+       more in one range or settles too slowly in the other.
+     - serious
+     - @@E3fix
+     - Rows ``cutoff_1k``, ``cutoff_10k``, ``settle_10k`` and
+       ``settle_1k``. @@E3
+   * - E4
+     - RESET clamping the comparator's input would stop REFCLK, and one
+       REF-activity timeout cannot suit both ranges.
+     - serious
+     - The REF comparator has its own coupling outside every clamp. The
+       timeout switched by RNG comes with the monitors, which are not built
+       yet (signoff/pending ``ready_monitors``).
+     - Row ``reset_length``.
+   * - E5
+     - The phase cutoff counts the buffer pole, which the replica cannot
+       see (about -1.1% at 10 kHz), and separate detectors leave REF
+       against the mean of two replica detectors.
+     - serious
+     - @@E5fix
+     - Rows ``cutoff_10k`` and ``cutoff_10k_mismatch``. @@E5
