@@ -172,25 +172,25 @@ XM98 hold_reset_sink NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0
 
 * ERROR INTEGRATOR
 XM99 ota_tail_p gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail, one per pair
-XM100 ota_mirror hold_ref ota_tail_p ota_tail_p sky130_fd_pr__pfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ input half, 600 um2 for offset
-XM101 VTUNE hold_p ota_tail_p ota_tail_p sky130_fd_pr__pfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ input half, 600 um2 for offset
+XM100 ota_mirror hold_ref ota_tail_p ota_tail_p sky130_fd_pr__pfet_01v8 W=60 L=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ input half, 1200 um2 for offset
+XM101 VTUNE hold_p ota_tail_p ota_tail_p sky130_fd_pr__pfet_01v8 W=60 L=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ input half, 1200 um2 for offset
 XM102 ota_tail_n gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail, one per pair
-XM103 ota_mirror hold_ref ota_tail_n ota_tail_n sky130_fd_pr__pfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ input half, 600 um2 for offset
-XM104 VTUNE hold_n ota_tail_n ota_tail_n sky130_fd_pr__pfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ input half, 600 um2 for offset
+XM103 ota_mirror hold_ref ota_tail_n ota_tail_n sky130_fd_pr__pfet_01v8 W=60 L=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ input half, 1200 um2 for offset
+XM104 VTUNE hold_n ota_tail_n ota_tail_n sky130_fd_pr__pfet_01v8 W=60 L=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ input half, 1200 um2 for offset
 * hold_ref drives a gate in each pair, and each input gate is several pF beside the
 * 4 pF hold capacitor. A dummy gate in the other pair gives hold_p and hold_n the same
 * load, so that all three detectors droop alike between peaks.
-XM100D ota_tail_n hold_p ota_tail_n ota_tail_n sky130_fd_pr__pfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ dummy gate, same as the input half
-XM103D ota_tail_p hold_n ota_tail_p ota_tail_p sky130_fd_pr__pfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ dummy gate, same as the input half
-XM105 ota_mirror ota_mirror ota_mirror_1 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror diode, 1600 um2 for offset
-XM106 ota_mirror_1 ota_mirror ota_mirror_2 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror diode, 1600 um2 for offset
-XM107 ota_mirror_2 ota_mirror ota_mirror_3 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror diode, 1600 um2 for offset
-XM108 ota_mirror_3 ota_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror diode, 1600 um2 for offset
+XM100D ota_tail_n hold_p ota_tail_n ota_tail_n sky130_fd_pr__pfet_01v8 W=60 L=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ dummy gate, same as the input half
+XM103D ota_tail_p hold_n ota_tail_p ota_tail_p sky130_fd_pr__pfet_01v8 W=60 L=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ dummy gate, same as the input half
+XM105 ota_mirror ota_mirror ota_mirror_1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mirror diode, 3200 um2 for offset
+XM106 ota_mirror_1 ota_mirror ota_mirror_2 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mirror diode, 3200 um2 for offset
+XM107 ota_mirror_2 ota_mirror ota_mirror_3 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mirror diode, 3200 um2 for offset
+XM108 ota_mirror_3 ota_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mirror diode, 3200 um2 for offset
 * The output side is 2.5% wider to cancel the systematic offset from its lower drain voltage.
-XM109 VTUNE ota_mirror ota_out_1 VSS sky130_fd_pr__nfet_01v8_lvt W=20.5 L=20 ad=5.945 as=5.945 pd=41.58 ps=41.58 $ mirror output, 1600 um2 for offset
-XM110 ota_out_1 ota_mirror ota_out_2 VSS sky130_fd_pr__nfet_01v8_lvt W=20.5 L=20 ad=5.945 as=5.945 pd=41.58 ps=41.58 $ mirror output, 1600 um2 for offset
-XM111 ota_out_2 ota_mirror ota_out_3 VSS sky130_fd_pr__nfet_01v8_lvt W=20.5 L=20 ad=5.945 as=5.945 pd=41.58 ps=41.58 $ mirror output, 1600 um2 for offset
-XM112 ota_out_3 ota_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20.5 L=20 ad=5.945 as=5.945 pd=41.58 ps=41.58 $ mirror output, 1600 um2 for offset
+XM109 VTUNE ota_mirror ota_out_1 VSS sky130_fd_pr__nfet_01v8_lvt W=41 L=20 ad=11.89 as=11.89 pd=82.58 ps=82.58 $ mirror output, 3200 um2 for offset
+XM110 ota_out_1 ota_mirror ota_out_2 VSS sky130_fd_pr__nfet_01v8_lvt W=41 L=20 ad=11.89 as=11.89 pd=82.58 ps=82.58 $ mirror output, 3200 um2 for offset
+XM111 ota_out_2 ota_mirror ota_out_3 VSS sky130_fd_pr__nfet_01v8_lvt W=41 L=20 ad=11.89 as=11.89 pd=82.58 ps=82.58 $ mirror output, 3200 um2 for offset
+XM112 ota_out_3 ota_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=41 L=20 ad=11.89 as=11.89 pd=82.58 ps=82.58 $ mirror output, 3200 um2 for offset
 XC13 VTUNE VSS sky130_fd_pr__cap_mim_m3_1 W=102 L=102 $ integrating capacitor
 * Leaving FAST drops the mirror and tail gate voltages, and their charge would pull
 * VTUNE down by tens of mV. The rising fast_b returns the same charge.
