@@ -223,20 +223,20 @@ were rerun bench by bench.
      - The window is one whole period of the 2 kHz tone from cycle 40
        after EN, after lock, with tuning live. H2 to H5 and the REF spur
        are printed apart.
-     - Rows ``thd_10k`` and ``thd_10k_mismatch``. @@C5
+     - Rows ``thd_10k`` and ``thd_10k_mismatch``. It reads -53.0 dB at ff_hot (``signoff sim ... thd_10k --corner ff_hot`` at commit 7524378) and -47.9 dB at ss_cold (commit 7025b13), schematic.
    * - C6
      - Regulation amplifier mirrors and unsaturated PMOS sources set the
        noise (210 uV at tt against 150 uV).
      - serious
      - See D1, which found that sizing alone cannot close the row.
      - Row ``noise_10k``, and the split by device group that
-       ``filter_10k`` prints at its corner. @@C6
+       ``filter_10k`` prints at its corner.
    * - C7
      - The MIM neutralisation moves with the cap corner, not with the MOS
        Cgd that it cancels (-6.1 mrad at ss_cold, +7.4 at ff_hot).
      - serious
-     - @@C7fix
-     - Row ``cell_phase_lag`` (``gm_ac``) at every corner. @@C7
+     - The neutralisation is an nfet_01v8_lvt inversion capacitor from the opposite input to X, which tracks M1's gate-drain charge over the MOS corner. The planted fault ``neutralisation_to_own_input`` moves its gate to its own input.
+     - Row ``cell_phase_lag`` (``gm_ac``) at every corner. It reads 0.09 mrad at tt, -0.18 at ss_cold and 0.62 at ff_hot (``gm_ac`` at commit 7025b13), and 37.0 mrad at tt with the planted fault.
    * - C8
      - The nfet_01v8 and pfet_01v8 bin at W 0.42 um, L 20 um has a negative
        PCLM at the ss process, so no ss_cold run found an operating point.
@@ -269,18 +269,18 @@ size. Its figures are from the schematic at commit a0c84ba.
        common mode at VDD/2. Noiseless amplifiers still left 171 uV.
      - serious
      - VCM is referred to an nfet_01v8_lvt threshold in the bias block
-       (VT + VTUNE + VM, VM near 0.15 V). @@D1fix
+       (VT + VTUNE + VM, VM near 0.15 V). The amplifier mirror is degenerated, the pair is larger and the PMOS sources have four times the flicker area, re-compensated with a 4 pF mirror pole. The design failures list the attempts.
      - Row ``noise_10k`` at every corner and the split by device group
-       printed by ``filter_10k``. @@D1
+       printed by ``filter_10k``. It reads 130.8 uV at tt, 119.7 uV at ss_cold and 146.7 uV at ff_hot (``filter_10k`` at commit 7025b13, schematic).
    * - D2
      - The cutoff spread from -15.2% to +3.4% (10 kHz) over the mismatch
        samples. The replica's output offset on its 29 MOhm loss chain
        (about 110 mV sigma) always moves the lock low, and the detector
        terms were about 0.9% sigma each.
      - serious
-     - @@D2fix
+     - Not mended yet. A servo on the replica's output DC, tried and reverted, took the 10 kHz phase cutoff to -3.4 to +1.9% but broke the startup rows (design failures).
      - Rows ``cutoff_10k_mismatch`` and ``cutoff_1k_mismatch``, and
-       ``tune_offset``, which prints each term's share. @@D2
+       ``tune_offset``, which prints each term's share. Open in signoff/pending.
    * - D3
      - ``loops`` broke one detector gate while the reference pair closed
        the loop through the shared tail, so its 167 to 178 degrees were not
@@ -290,14 +290,14 @@ size. Its figures are from the schematic at commit a0c84ba.
        replica diode, where all of the loop passes, and its DC sign is
        printed beside its margin.
      - Row ``phase_margin_common_mode`` and the sign figures of ``loops``.
-       @@D3
+       The replica's loop has 50.5 degrees at ss_cold, so the row is open.
    * - D4
      - The first biquad's Q read +1.47% at ff_hot against the 1.5% that
        the drawn block is allowed, because the neutralisation did not
        track.
      - serious
-     - @@D4fix
-     - ``biquad_ac`` prints ``q_error_pct`` and w0 at its corner. @@D4
+     - The lvt neutralisation of C7, and lvt inversion capacitors on node B1, so that both nodes of the first biquad carry the same MOS share.
+     - ``biquad_ac`` prints ``q_error_pct`` and w0 at its corner. Q1 reads -0.18% at tt, -0.14% at ss_cold and -0.25% at ff_hot (commit 7025b13).
    * - D5
      - Under a folder with capital letters the compiled RTL was not found,
        because ngspice lowercases the ``.model`` line, and the run went on
@@ -308,7 +308,7 @@ size. Its figures are from the schematic at commit a0c84ba.
        says a file could not be opened, and a whole-circuit run fails when
        RESET never falls.
      - ``tests/test_spicelog.py`` and the RESET checks of ``filter_10k``,
-       ``filter_1k`` and ``startup``. @@D5
+       ``filter_1k`` and ``startup``. A clone under /tmp/CapsTest ran ``filter_10k`` at tt with RESET 5.585 cycles (commit 408a524).
    * - D6
      - The cutoff rows took the -3 dB frequency, while the specification
        takes cutoff from the AC phase (+1.09% against -3.50% at ff_hot).
@@ -318,7 +318,7 @@ size. Its figures are from the schematic at commit a0c84ba.
        ``cutoff_magnitude_error_pct`` is printed beside it. The magnitude
        error and the delay spread take the phase cutoff as their band edge.
      - Rows ``cutoff_10k`` and ``cutoff_1k``, and ``tests/test_measure.py``.
-       @@D6
+      
    * - D7
      - ``thd_10k`` was still read in cycles 20 to 30, before VTUNE settles
        at ss_cold.
@@ -328,8 +328,8 @@ size. Its figures are from the schematic at commit a0c84ba.
    * - D8
      - ``startup`` took 952 s at ff_hot and set the CI time.
      - moderate
-     - @@D8fix
-     - The run times of ``startup`` in the CI log. @@D8
+     - The supply ramp starts from the operating point at 10 mV, where Newton no longer fails on every long step.
+     - The run times of ``startup`` in the CI log. 205 s at tt and 143 s at ff_hot (commit 5fcb5de).
 
 Review of the architecture change
 ---------------------------------
@@ -359,15 +359,15 @@ reviewer who worked by hand calculation from the plan's figures.
        budget. Thermal and flicker noise scale differently.
      - serious
      - Thermal (114 uV) and flicker (70 uV) are budgeted apart in the
-       design notes. @@E2fix
-     - Row ``noise_10k`` and the printed split. @@E2
+       design notes. The amplifiers and sources were quietened first. 1.4 times the gm and capacitance was estimated (126 uV at ff_hot, about 51.6 uW) and not built.
+     - Row ``noise_10k`` and the printed split.
    * - E3
      - An integrating replica servo that RNG does not switch errs tenfold
        more in one range or settles too slowly in the other.
      - serious
-     - @@E3fix
+     - Not built yet, since the servo is not in the circuit.
      - Rows ``cutoff_1k``, ``cutoff_10k``, ``settle_10k`` and
-       ``settle_1k``. @@E3
+       ``settle_1k``.
    * - E4
      - RESET clamping the comparator's input would stop REFCLK, and one
        REF-activity timeout cannot suit both ranges.
@@ -381,5 +381,5 @@ reviewer who worked by hand calculation from the plan's figures.
        see (about -1.1% at 10 kHz), and separate detectors leave REF
        against the mean of two replica detectors.
      - serious
-     - @@E5fix
-     - Rows ``cutoff_10k`` and ``cutoff_10k_mismatch``. @@E5
+     - Not mended yet. The buffer lags 1.86 degrees at 10 kHz at tt, which reads the phase cutoff about 1.4% low, and the ratio is not yet changed for it.
+     - Rows ``cutoff_10k`` and ``cutoff_10k_mismatch``.

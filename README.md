@@ -17,6 +17,8 @@ Every block is hand-written SPICE on the PDK's nfet_01v8, nfet_01v8_lvt, pfet_01
 
 ## Results
 
+The table below is from the clean-clone CI run of commit d06e1f0. The circuit has changed since: VCM is now referred to an lvt threshold, the regulation amplifiers and PMOS sources are quieter, the neutralisation tracks the MOS corner, and the cutoff is taken from the AC phase. On that circuit (schematic, `signoff sim` of single benches at commits 7025b13 and 7524378) `noise_10k` reads 130.8 uV at tt, 119.7 uV at ss_cold and 146.7 uV at ff_hot, `power_10k` 41.0 uW at tt, `thd_10k` -53.0 dB at ff_hot and -47.9 dB at ss_cold, `cutoff_10k` -1.38% at tt by phase, and the replica's common-mode loop has 50.5 degrees at ss_cold. The whole table is not yet rerun on this circuit.
+
 This is a first cut. Every block is transistors and the whole circuit runs with the sequencer counting. The tuning loop locks both ranges within 3.3% of the cutoff at tt, ss_cold and ff_hot. Over mismatch samples the lock still spreads by up to 17%.
 
 The figures below are from the schematic (no layout exists yet). They come from the clean-clone `.ci/run` of commit d06e1f0 (empty HOME, SIGNOFF OPEN, 26 minutes on 8 cores), whose `signoff run` judged every row, corner and sample. The power figures at ss_cold and ff_hot, which no row judges, come from `signoff sim signoff/tarlin.toml filter_10k filter_1k tune_offset -j 7` on commit 03e9860, whose circuit is the same. Rows that miss stand in `signoff/pending` with their reasons.
@@ -134,11 +136,13 @@ The design notes are in `doc/`: the review table (`doc/design_review.rst`), the 
 
 The tools come with the machine: ngspice (with `d_cosim` and its Icarus library), Yosys (with `read_slang`), Icarus Verilog and `signoff`, the project's sign-off command. Python needs numpy, scipy, matplotlib and pytest at the versions pinned in `requirements.txt` (`python3 -m pip install -r requirements.txt`); those are the versions that the figures above were made with.
 
-Run the whole filter at the typical corner in both ranges, print its figures and write the plots into `doc/plots/` (about 5 minutes):
+Run every command from the project's root, where `PDK_ROOT` defaults to /opt/pdk and `FLOW_HOME` (the OpenROAD flow) to /opt/orfs/flow. The figures were made with ngspice 45, Yosys 0.69, Icarus Verilog 13.0, OpenROAD from the flow at /opt/orfs/flow, Python 3.11 and signoff 1.6c.
+
+Run the whole filter at the typical corner in both ranges, print its figures and write the plots into `doc/plots/` (about 5 minutes). `make run` exits non-zero while any row that it runs misses, after both ranges have run and the plots are written; each `signoff sim` ends with a line `Not a sign-off. Schematic of tarlin; runs in build/signoff/...`:
 
     make run
 
-Run the tests (pytest, the logic bench, then `signoff run` on every row; about 26 minutes on 8 cores):
+Run the tests (pytest, the logic bench, then `signoff run` on every row, the sequencer's OpenROAD flow included):
 
     make test
 
