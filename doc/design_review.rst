@@ -280,7 +280,7 @@ size. Its figures are from the schematic at commit a0c84ba.
      - serious
      - Not mended yet. A servo on the replica's output DC, tried and reverted, took the 10 kHz phase cutoff to -3.4 to +1.9% but broke the startup rows (design failures).
      - Rows ``cutoff_10k_mismatch`` and ``cutoff_1k_mismatch``, and
-       ``tune_offset``, which prints each term's share. Open in signoff/pending.
+       ``tune_offset``, which prints each term's share. On the lower VCM with the larger integrator the 10 samples spread -4.33 to -1.67% (10 kHz) and -0.56 to +2.80% (1 kHz), met with little margin (``signoff sim ... --samples 10`` at commit a8d7510).
    * - D3
      - ``loops`` broke one detector gate while the reference pair closed
        the loop through the shared tail, so its 167 to 178 degrees were not
