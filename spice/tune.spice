@@ -52,18 +52,18 @@ XMRO2 REPLICA_IN REPLICA_IN restore_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad
 XMRO3 replica_mirror replica_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode, 80 um2 for a sub-mV offset
 XMRO4 REPLICA_IN replica_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
 XMRO5 restore_tail RNG restore_tail_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XMRO6 restore_tail_a NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 10 nA, 10 kHz: gm about 0.14 uS against about 18 pF
+XMRO6 restore_tail_a NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 nA, 10 kHz: REPLICA_IN keeps up with VCM as VTUNE moves
 XMRO7 restore_tail RNG_B restore_tail_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XMRO8 restore_tail_c NB restore_tail_c1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
-XMRO9 restore_tail_c1 NB restore_tail_c2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
-XMRO10 restore_tail_c2 NB restore_tail_c3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
-XMRO11 restore_tail_c3 NB restore_tail_c4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
-XMRO12 restore_tail_c4 NB restore_tail_c5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
-XMRO13 restore_tail_c5 NB restore_tail_c6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
-XMRO14 restore_tail_c6 NB restore_tail_c7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
-XMRO15 restore_tail_c7 NB restore_tail_c8 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
-XMRO16 restore_tail_c8 NB restore_tail_c9 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
-XMRO17 restore_tail_c9 NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 nA, 1 kHz: ten in series
+XMRO8 restore_tail_c NB restore_tail_c1 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 nA, 1 kHz: ten in series
+XMRO9 restore_tail_c1 NB restore_tail_c2 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 nA, 1 kHz: ten in series
+XMRO10 restore_tail_c2 NB restore_tail_c3 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 nA, 1 kHz: ten in series
+XMRO11 restore_tail_c3 NB restore_tail_c4 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 nA, 1 kHz: ten in series
+XMRO12 restore_tail_c4 NB restore_tail_c5 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 nA, 1 kHz: ten in series
+XMRO13 restore_tail_c5 NB restore_tail_c6 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 nA, 1 kHz: ten in series
+XMRO14 restore_tail_c6 NB restore_tail_c7 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 nA, 1 kHz: ten in series
+XMRO15 restore_tail_c7 NB restore_tail_c8 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 nA, 1 kHz: ten in series
+XMRO16 restore_tail_c8 NB restore_tail_c9 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 nA, 1 kHz: ten in series
+XMRO17 restore_tail_c9 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 nA, 1 kHz: ten in series
 XM29 REPLICA_IN RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, low on-resistance for the REF current
 XM30 REPLICA_IN reset_b VCM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, low on-resistance for the REF current
 
@@ -151,21 +151,21 @@ XM80 hold_p leak_gate hold_p_leak_1 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.
 XM81 hold_p_leak_1 leak_gate hold_p_leak_2 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
 XM82 hold_p_leak_2 leak_gate hold_p_leak_3 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
 XM83 hold_p_leak_3 leak_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
-XC8 hold_p VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=50 $ hold capacitor
+XC8 hold_p VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=25 $ 2 pF hold capacitor beside the integrator gates
 XM84 hold_p short hold_reset VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold reset, long for low leakage
 XM85 VDD sense_n hold_n VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ follower, 100 um2 for 0.25 mV offset
 XM86 hold_n leak_gate hold_n_leak_1 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
 XM87 hold_n_leak_1 leak_gate hold_n_leak_2 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
 XM88 hold_n_leak_2 leak_gate hold_n_leak_3 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
 XM89 hold_n_leak_3 leak_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
-XC9 hold_n VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=50 $ hold capacitor
+XC9 hold_n VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=25 $ 2 pF hold capacitor beside the integrator gates
 XM90 hold_n short hold_reset VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold reset, long for low leakage
 XM91 VDD sense_ref hold_ref VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ follower, 100 um2 for 0.25 mV offset
 XM92 hold_ref leak_gate hold_ref_leak_1 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
 XM93 hold_ref_leak_1 leak_gate hold_ref_leak_2 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
 XM94 hold_ref_leak_2 leak_gate hold_ref_leak_3 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
 XM95 hold_ref_leak_3 leak_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ leak, area matches the follower
-XC10 hold_ref VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=50 $ hold capacitor
+XC10 hold_ref VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=25 $ 2 pF hold capacitor beside the integrator gates
 XM96 hold_ref short hold_reset VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold reset, long for low leakage
 XM97 hold_reset short hold_reset_sink VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM98 hold_reset_sink NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 nA reset sink
