@@ -219,21 +219,23 @@ XM130 leak_gate gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as
 XM131 leak_gate leak_gate VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ leak mirror diode
 
 * PRESET
-XM132 preset_source PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 200 nA during reset
-XM133 preset short_b preset_source VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XM134 preset short preset_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
-XM135 preset_1 short preset_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
-XM136 preset_2 short preset_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
-XM137 preset_3 short preset_4 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
-XM138 preset_4 short preset_5 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
-XM139 preset_5 short preset_6 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
-XM140 preset_6 short preset_7 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
-XM141 preset_7 short preset_8 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
-XM142 preset_8 short preset_9 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
-XM143 preset_9 short preset_10 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
-XM144 preset_10 short preset_11 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
-XM145 preset_11 short VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode preset resistor, tracks beta1
-XM146 VTUNE short preset VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ preset switch
+* The preset current is mirrored locally from NB, which IBIAS brings up early in the supply
+* ramp, because PB settles only about 100 us after EN. The OTA's mirror settles for 300 us
+* after EN and meanwhile drives up to 20 nA into VTUNE, so the preset is kept near 250 kOhm.
+* Half of it is triode lvt and half xhigh poly, whose corner and temperature drifts are of
+* opposite sign. Either alone put the preset 22 to 34% off at ss_cold or ff_hot.
+XM132 preset_source preset_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 800 nA during reset, 1:4 from the local diode
+XM133 preset short_b preset_source VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, wide for 800 nA
+XM134 preset VDD preset_1 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=14.3 ad=0.487 as=0.487 pd=4.26 ps=4.26 $ triode half, rises with the MOS corner
+XM135 preset_1 VDD preset_2 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=14.3 ad=0.487 as=0.487 pd=4.26 ps=4.26 $ triode half
+XM136 preset_2 VDD preset_3 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=14.3 ad=0.487 as=0.487 pd=4.26 ps=4.26 $ triode half
+XM137 preset_3 VDD preset_4 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=14.3 ad=0.487 as=0.487 pd=4.26 ps=4.26 $ triode half
+XM138 preset_4 VDD preset_5 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=14.3 ad=0.487 as=0.487 pd=4.26 ps=4.26 $ triode half
+XM139 preset_5 VDD preset_6 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=14.3 ad=0.487 as=0.487 pd=4.26 ps=4.26 $ triode half
+XR1 preset_6 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=20.4 $ poly half, 125 kOhm, falls where the triode half rises
+* The resistor stays on, so that the preset node rests at VSS and the switch below sees no
+* forward gate drive from VTUNE once RESET ends.
+XM146 VTUNE short preset VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset switch
 
 * REPLICA CAPACITOR
 XC15 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=56.14 L=56.14 $ C_rep unit, floating, sized so that the whole circuit centres the cutoff at tt
@@ -369,6 +371,11 @@ XMVQ16 vcm_quiet_15 restore_n vcm_quiet VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 a
 XCVQ vcm_quiet VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF, corner near f_ref/16
 
 
+* PRESET MIRROR
+XM229 preset_mirror preset_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode, two NB units
+XM230 preset_mirror short preset_sink VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, the mirror draws only in reset
+XM231 preset_sink NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 200 nA, two NB units
+
 * WIRING
 Cw_OUTP OUTP VSS 5f $ wire estimate
 Cw_OUTN OUTN VSS 5f $ wire estimate
@@ -380,4 +387,6 @@ Cw_hold_ref hold_ref VSS 5f $ wire estimate
 Cw_gear_gate gear_gate VSS 5f $ wire estimate
 Cw_leak_gate leak_gate VSS 5f $ wire estimate
 Cw_VTUNE VTUNE VSS 20f $ wire estimate
+Cw_preset_mirror preset_mirror VSS 5f $ wire estimate
+Cw_preset_6 preset_6 VSS 5f $ wire estimate
 .ends tune
