@@ -69,11 +69,12 @@ def main():
     probes = (netlist.break_gate_net(blocks["gm_cell"], "GP", "gm_cell_probe")
               + netlist.break_gate_net(blocks["cm_control_core"], "GR", "replica_core_probe")
               + netlist.rename_instance_net(blocks["cm_control"], "SR", "cm_control_probe", "Xcore")
+              + netlist.rename_instance_net(blocks["cm_control_lead"], "SR", "cm_control_lead_probe", "Xcore")
               + netlist.retarget_instance(blocks["biquad_1"], "biquad_1_probe", "Xcontrol_b", "cm_control_probe",
                                           ["SR", "SR_load"])
               + netlist.retarget_instance(blocks["biquad_2"], "biquad_2_probe", "Xcontrol_b", "cm_control_probe",
                                           ["SR", "SR_load"])
-              + netlist.retarget_instance(blocks["tune"], "tune_probe", "Xcommon", "cm_control_probe",
+              + netlist.retarget_instance(blocks["tune"], "tune_probe", "Xcommon", "cm_control_lead_probe",
                                           ["SR", "SR_load"]))
 
     for vtune in TUNE_ENDS:

@@ -40,6 +40,16 @@ Xcore SP SN VTUNE VBP SR PB PC VDD VSS cm_control_core
 Xdetector OUTP OUTN VCM SR NB PC VDD VSS cm_detector
 .ends cm_control
 
+* The tuning replica's outputs carry only C_rep, which is floating, so its common-mode loop
+* crosses near 300 kHz against the VBP pole and kept 45 degrees at ss_cold. Small caps from
+* the outputs into SR bypass the detector there and add a zero.
+.subckt cm_control_lead SP SN OUTP OUTN VCM VTUNE VBP PB PC NB VDD VSS
+Xcore SP SN VTUNE VBP SR PB PC VDD VSS cm_control_core
+Xdetector OUTP OUTN VCM SR NB PC VDD VSS cm_detector
+XCLP OUTP SR sky130_fd_pr__cap_mim_m3_1 W=8.66 L=8.66 $ lead, 0.15 pF
+XCLN OUTN SR sky130_fd_pr__cap_mim_m3_1 W=8.66 L=8.66 $ lead, 0.15 pF
+.ends cm_control_lead
+
 * CMFB detector: compares the node common mode with VCM and returns the difference
 * to the replica diode at SR.
 .subckt cm_detector OUTP OUTN VCM SR NB PC VDD VSS

@@ -243,7 +243,7 @@ XR1 preset_6 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=20.4 $ poly half, 125 kOh
 XM146 VTUNE short preset VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset switch
 
 * REPLICA CAPACITOR
-XC15 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=56.14 L=56.14 $ C_rep unit, floating, sized so that the whole circuit centres the cutoff at tt
+XC15 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=55.72 L=55.72 $ C_rep unit, floating, sized so that the whole circuit centres the cutoff at tt
 * Bank units are 15% larger than the main unit, so that with the fixed parasitics the
 * 1 kHz range locks at the same VTUNE as the 10 kHz range in the whole circuit.
 XC16 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.85 L=59.85 $ C_rep bank unit, 1 kHz range
@@ -356,7 +356,7 @@ Xreplica REPLICA_IN replica_ref OUTP OUTN VTUNE replica_bp PB PC VDD VSS gm_cell
 * still put about 2.5 nA at f_ref into VCM at 40 mV of replica input, which its follower
 * turns into 0.6 mV of ripple (1.1 mV at 80 mV),
 * and the CM loop would copy that onto OUTP and OUTN.
-Xcommon REPLICA_IN replica_ref OUTP OUTN vcm_quiet VTUNE replica_bp PB PC NB VDD VSS cm_control
+Xcommon REPLICA_IN replica_ref OUTP OUTN vcm_quiet VTUNE replica_bp PB PC NB VDD VSS cm_control_lead
 XMVQ1 VCM restore_n vcm_quiet_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
 XMVQ2 vcm_quiet_1 restore_n vcm_quiet_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
 XMVQ3 vcm_quiet_2 restore_n vcm_quiet_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteen in series, a quarter of a restore chain's conductance
