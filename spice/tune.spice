@@ -47,13 +47,8 @@ XC2 REF REPLICA_IN sky130_fd_pr__cap_mim_m3_1 W=85 L=85 $ 14.5 pF coupling again
 * it left on REPLICA_IN became 74 to 176 mV of replica output offset. The differential
 * pair's tanh is odd, so it leaves no such offset, and its REF current comes from the
 * supplies, not from VCM.
-* At ss_cold the mirror diode sits 0.18 V below REPLICA_IN, and the unequal pair drains left
-* 1 mV of offset, which the replica's DC gain made 40 mV at its output. Cascodes gated from
-* VCM hold both drains alike.
-XMRO1 restore_drain_a replica_ref restore_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restore pair, 80 um2 for a sub-mV offset
-XMRO2 restore_drain_b REPLICA_IN restore_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restore pair, output side senses its own node
-XMRC1 replica_mirror VCM restore_drain_a VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, holds both pair drains alike
-XMRC2 REPLICA_IN VCM restore_drain_b VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, holds both pair drains alike
+XMRO1 replica_mirror replica_ref restore_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restore pair, 80 um2 for a sub-mV offset
+XMRO2 REPLICA_IN REPLICA_IN restore_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restore pair, output side senses its own node
 XMRO3 replica_mirror replica_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode, 80 um2 for a sub-mV offset
 XMRO4 REPLICA_IN replica_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
 XMRO5 restore_tail RNG restore_tail_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
@@ -386,8 +381,6 @@ Cw_OUTP OUTP VSS 5f $ wire estimate
 Cw_OUTN OUTN VSS 5f $ wire estimate
 Cw_REPLICA_IN REPLICA_IN VSS 5f $ wire estimate
 Cw_replica_ref replica_ref VSS 5f $ wire estimate
-Cw_restore_drain_a restore_drain_a VSS 2f $ wire estimate
-Cw_restore_drain_b restore_drain_b VSS 2f $ wire estimate
 Cw_hold_p hold_p VSS 5f $ wire estimate
 Cw_hold_n hold_n VSS 5f $ wire estimate
 Cw_hold_ref hold_ref VSS 5f $ wire estimate
