@@ -40,6 +40,17 @@ logic-test: rtl/control.sv tests/logic/tb_control.sv $(LOGIC_DIR)/control.v
 	grep -qx 'unknown_outputs = 0' $(LOGIC_DIR)/tb_gates.log
 	grep -qx 'sequence_failures = 0' $(LOGIC_DIR)/tb_gates.log
 
+# VERILOG-A MODEL
+# Every simulation of the configuration loads these, so each target that runs signoff needs them.
+MODEL_OSDI := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+.PHONY: model
+model: $(MODEL_OSDI)
+
+build/model/%.osdi: model/%.va model/gm_law.vams
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # SIGN-OFF
 # The unknown-output count of the gate-level run is the figure the logic_reset row reads.
 .PHONY: logic-reset
@@ -49,23 +60,23 @@ logic-reset: logic-test
 # Figures of the review findings R5 and R6 that have no bound: M1 flicker density,
 # each device group's share of a unit cell's noise, and the amplifier tail currents.
 .PHONY: review-figures
-review-figures:
+review-figures: model
 	signoff sim signoff/tarlin.toml gm_noise --corner tt --samples 0
 	signoff sim signoff/tarlin.toml gm_ac --corner tt --samples 0
 
 # Re-lock after mode changes at tt, outside CI: about ten whole-filter transients.
 .PHONY: mode-changes
-mode-changes: logic
+mode-changes: logic model
 	signoff sim signoff/tarlin.toml mode_changes --corner tt --samples 0
 
 .PHONY: test run plots clean
-test: logic
+test: logic model
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/tarlin.toml
 
 # Main job: the whole filter at the typical corner in both ranges, then the plots.
 # Both ranges run and the plots are written even where a row misses; the exit status comes last.
-run: logic
+run: logic model
 	status=0; \
 	signoff sim signoff/tarlin.toml filter_10k --corner tt --samples 0 || status=1; \
 	signoff sim signoff/tarlin.toml filter_1k --corner tt --samples 0 || status=1; \
