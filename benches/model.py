@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import sys
@@ -22,8 +21,11 @@ FIT_VTUNE = 0.2
 GM_SWEEP = (0.12, 0.14, 0.16, 0.18, 0.20, 0.22, 0.24, 0.26, 0.28, 0.30)
 GM_FREQUENCY = 1000.0
 CUBIC_SPAN = 0.2
-LOCK_CYCLES = 60
-SETTLED_CYCLES = 5
+LOCK_CYCLES = 100
+# At ss_cold the tune block alone rings with a period near 25 cycles and settles slowly,
+# so its VTUNE is the mean over the last 20 cycles, each within 1% of it.
+SETTLED_CYCLES = 20
+SETTLED_SPREAD = 0.01
 
 HARNESS = """Vdd vdd 0 {vdd}
 Ibias 0 ibias 100n
@@ -171,9 +173,11 @@ Xtune ref vtune vcm rng rngb reset fast refclk pb pc nb vdd 0 tune
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vtune)
+save v(vtune) v(xtune.outp) v(xtune.outn) v(xtune.replica_in) v(xtune.replica_ref)
 tran {step} {stop} 0 {step}
-wrdata lock_tran.txt v(vtune)
+let replica_out = v(xtune.outp)-v(xtune.outn)
+let replica_in = v(xtune.replica_in)-v(xtune.replica_ref)
+wrdata lock_tran.txt v(vtune) replica_out replica_in
 .endc
 .end
 """
@@ -265,21 +269,22 @@ def card(name, kind, values):
     return f".model {name} {kind} " + " ".join(f"{key}={value:.8g}" for key, value in values.items())
 
 
-def run_blocks(folder, header, cells, harness):
-    sweep = "\n".join(GM_POINT.format(vtune=v, frequency=GM_FREQUENCY, frequency2=2 * GM_FREQUENCY, index=k) for k, v in enumerate(GM_SWEEP))
+def run_blocks(folder, header, cells):
+    sweep = "\n".join(GM_POINT.format(vtune=v, frequency=GM_FREQUENCY, frequency2=2 * GM_FREQUENCY, index=k)
+                      for k, v in enumerate(GM_SWEEP))
     spicelog.run_deck(folder, "blocks", BLOCKS.format(
-        header=header, cells=cells, harness=harness, vtune=FIT_VTUNE, sweep=sweep, dc_span=CUBIC_SPAN + 0.05,
+        header=header, cells=cells, harness=HARNESS, vtune=FIT_VTUNE, sweep=sweep, dc_span=CUBIC_SPAN + 0.05,
         noise_low=NOISE_LOW, noise_high=NOISE_STOP))
     spicelog.run_deck(folder, "tune_ac", TUNE_AC.format(
-        header=header, cells=cells, harness=harness, vtune=FIT_VTUNE, start=FREF / 4, stop=FREF * 4,
+        header=header, cells=cells, harness=HARNESS, vtune=FIT_VTUNE, start=FREF / 4, stop=FREF * 4,
         supply=os.environ["SIGNOFF_VDD"]))
 
 
-def run_lock(folder, header, cells, harness):
+def run_lock(folder, header, cells):
     period = 1 / FREF
     step = period / 200
     spicelog.run_deck(folder, "lock", LOCK.format(
-        header=header, cells=cells, harness=harness, fref=FREF, reset_end=f"{5 * period:.6g}",
+        header=header, cells=cells, harness=HARNESS, fref=FREF, reset_end=f"{5 * period:.6g}",
         reset_edge=f"{5 * period + 2e-9:.9g}", fast_end=f"{17 * period:.6g}", fast_edge=f"{17 * period + 2e-9:.9g}",
         step=f"{step:.6g}", stop=f"{LOCK_CYCLES * period:.6g}"))
 
@@ -289,25 +294,23 @@ def settled_vtune(path, label):
     time, vtune = table["time"], table["v(vtune)"]
     cycles = int(round(time[-1] * FREF))
     averages = measure.cycle_averages(time, vtune, (cycles - SETTLED_CYCLES) / FREF, FREF, SETTLED_CYCLES)
-    final = float(averages[-1])
+    final = float(np.mean(averages))
     drift = float(np.max(np.abs(averages / final - 1)))
-    if drift > 0.005:
+    if drift > SETTLED_SPREAD:
         raise measure.MeasureError(f"{label}: VTUNE still moves {100 * drift:.2f}% over the last {SETTLED_CYCLES} cycles")
-    return final
+    return final, drift
 
 
 def main():
-    argparse.ArgumentParser().parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     cells = os.environ["SIGNOFF_NETLIST"]
     prototype = default_prototype()
-    harness = HARNESS
 
     # BLOCK RUNS AND THE TRANSISTORS' LOCK, TWO AT A TIME
     with ThreadPoolExecutor(max_workers=2) as pool:
-        lock = pool.submit(run_lock, folder, header, cells, harness)
-        blocks = pool.submit(run_blocks, folder, header, cells, harness)
+        lock = pool.submit(run_lock, folder, header, cells)
+        blocks = pool.submit(run_blocks, folder, header, cells)
         blocks.result()
         lock.result()
 
@@ -362,10 +365,20 @@ def main():
     print(f"fit_ref_gain = {ref_gain:.4f}")
 
     # TRANSISTORS: LOCK, THEN THE FILTER AT THAT VTUNE
-    vtune = settled_vtune(folder / "lock_tran.txt", "lock transient")
+    vtune, spread = settled_vtune(folder / "lock_tran.txt", "lock transient")
     print(f"vtune_v = {vtune:.5f}")
+    print(f"vtune_spread_pct = {100 * spread:.3f}")
+
+    # The detectors balance where the replica's gain is the lock ratio. The model's lock
+    # rule takes 2; the small-signal fit at the transistors' VTUNE shows which part differs.
+    table = measure.read_table(folder / "lock_tran.txt", ["time", "replica_out", "replica_in"], axis="time")
+    start, stop = (LOCK_CYCLES - SETTLED_CYCLES) / FREF, LOCK_CYCLES / FREF
+    lock_ratio = (measure.tone_amplitude(table["time"], table["replica_out"], FREF, start, stop)
+                  / measure.tone_amplitude(table["time"], table["replica_in"], FREF, start, stop))
+    print(f"replica_gain_at_lock = {lock_ratio:.4f}")
+    print(f"fit_replica_gain_at_vtune = {float(law(vtune)) / abs(loss + 2j * math.pi * FREF * c_rep):.4f}")
     spicelog.run_deck(folder, "filter", FILTER.format(
-        header=header, cells=cells, harness=harness, vtune=f"{vtune:.6g}", start=FREF / 1000, stop=FREF * 20,
+        header=header, cells=cells, harness=HARNESS, vtune=f"{vtune:.6g}", start=FREF / 1000, stop=FREF * 20,
         noise_low=NOISE_LOW, noise_high=NOISE_STOP))
     names = ["frequency", "inre", "inim", "a1re", "a1im", "b1re", "b1im", "a2re", "a2im", "b2re", "b2im", "hre", "him"]
     table = measure.read_table(folder / "filter_ac.txt", names)
@@ -424,6 +437,7 @@ def main():
     print(f"model_loop_vtune_v = {loop_vtune:.5f}")
     print(f"model_cutoff_hz = {model_cutoff:.2f}")
     print(f"model_noise_uv = {model_noise:.2f}")
+    print(f"model_cutoff_target_error_pct = {100 * (model_cutoff / FREF - 1):.4f}")
     print(f"cutoff_error_pct = {100 * (model_cutoff / cutoff - 1):.4f}")
     print(f"dr_db = {fit.dynamic_range_db(FULL_SCALE_VPP, model_noise):.2f}")
 
