@@ -51,6 +51,18 @@ build/model/%.osdi: model/%.va model/gm_law.vams
 	mkdir -p build/model
 	openvaf $< -o $@
 
+# Records on the model, outside CI: THD against amplitude and a 64-period spectrum at each
+# corner, into build/model_records. Each corner's model bench runs first, because the records
+# take its fitted cards; every corner runs even where one fails, and the exit status comes last.
+.PHONY: model-records
+model-records: model
+	status=0; \
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/tarlin.toml model --corner $$corner --samples 0 || status=1; \
+		$(PYTHON) benches/model_records.py --corner $$corner || status=1; \
+	done; \
+	exit $$status
+
 # SIGN-OFF
 # The unknown-output count of the gate-level run is the figure the logic_reset row reads.
 .PHONY: logic-reset

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tarlin import measure, spicelog  # noqa: E402
+from tarlin import fit, measure, spicelog  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 10000.0
@@ -78,18 +78,10 @@ def run(folder, name, text):
     return measure.read_table(folder / f"{name}.txt", ["time", "vout"], axis="time")
 
 
-def crossing_amplitude(amplitudes, thd, level):
-    """Smallest amplitude at which THD rises through level, interpolated in dB."""
-    for k in range(1, len(thd)):
-        if thd[k - 1] < level <= thd[k]:
-            fraction = (level - thd[k - 1]) / (thd[k] - thd[k - 1])
-            return amplitudes[k - 1] * (amplitudes[k] / amplitudes[k - 1]) ** fraction
-    return None
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", required=True)
+    parser.add_argument("--model-run", help="the model bench's run folder at this corner")
     args = parser.parse_args()
     folder = ROOT / "build" / "model_records" / args.corner
     folder.mkdir(parents=True, exist_ok=True)
@@ -97,7 +89,8 @@ def main():
     if len(osdi) != 3:
         raise measure.MeasureError("build/model: compiled model missing, run make model")
     (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
-    cards, vtune = fitted_model(ROOT / "build" / "signoff" / "tarlin.sim.model" / "spec" / "model" / args.corner)
+    run_folder = args.model_run or ROOT / "build" / "signoff" / "tarlin.sim.model" / "spec" / "model" / args.corner
+    cards, vtune = fitted_model(run_folder)
     period = 1 / TONE
     step = f"{period / STEPS_PER_PERIOD:.6g}"
 
@@ -115,7 +108,7 @@ def main():
         thd.append(value)
         rows.append((args.corner, vpp, value))
         print(f"model_thd_{int(round(vpp * 1000))}mvpp_db = {value:.2f}")
-    amplitude = crossing_amplitude(AMPLITUDES_VPP, thd, THD_LIMIT_DB)
+    amplitude = fit.amplitude_at_level(AMPLITUDES_VPP, thd, THD_LIMIT_DB)
     if amplitude is None:
         print("model THD stays below -40 dB over the sweep, so no amplitude is given")
     else:

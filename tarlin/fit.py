@@ -202,6 +202,24 @@ def lock_vtune(law, conductance, capacitance, frequency, ratio=2.0, low=0.02, hi
     return float(brentq(lambda v: float(law(v)) - target, low, high, xtol=1e-7))
 
 
+def amplitude_at_level(amplitudes, levels, level):
+    """Smallest amplitude at which a rising figure (THD in dB) passes level, interpolated
+    in log amplitude. None where the figure stays below level over the sweep."""
+    amplitudes = _real_array(amplitudes, "amplitudes", minimum=2)
+    levels = _real_array(levels, "levels", minimum=2)
+    if amplitudes.size != levels.size:
+        raise FitError("amplitudes and levels differ in length")
+    if np.any(amplitudes <= 0) or np.any(np.diff(amplitudes) <= 0):
+        raise FitError("amplitudes: not positive and strictly increasing")
+    if levels[0] >= level:
+        raise FitError(f"the smallest amplitude already reaches {level:g}")
+    for k in range(1, levels.size):
+        if levels[k] >= level:
+            fraction = (level - levels[k - 1]) / (levels[k] - levels[k - 1])
+            return float(amplitudes[k - 1] * (amplitudes[k] / amplitudes[k - 1]) ** fraction)
+    return None
+
+
 def dynamic_range_db(full_scale_vpp, noise_uv):
     """Full-scale sine against the integrated noise, both rms."""
     if full_scale_vpp <= 0 or noise_uv <= 0:

@@ -174,3 +174,15 @@ def test_dynamic_range():
     assert fit.dynamic_range_db(0.4, 0.4 / (2 * math.sqrt(2)) * 1e3) == pytest.approx(60.0, abs=1e-9)
     with pytest.raises(fit.FitError):
         fit.dynamic_range_db(0.4, 0.0)
+
+
+def test_amplitude_at_thd_level():
+    amplitudes = [0.1, 0.2, 0.4, 0.8]
+    thd = [-70.0, -58.0, -46.0, -34.0]
+    # -40 dB lies halfway from 0.4 to 0.8 in dB, so at 0.4 sqrt(2)
+    assert fit.amplitude_at_level(amplitudes, thd, -40.0) == pytest.approx(0.4 * math.sqrt(2), rel=1e-9)
+    assert fit.amplitude_at_level(amplitudes, [-70.0, -65.0, -60.0, -55.0], -40.0) is None
+    with pytest.raises(fit.FitError, match="already"):
+        fit.amplitude_at_level(amplitudes, [-30.0, -25.0, -20.0, -15.0], -40.0)
+    with pytest.raises(fit.FitError, match="increasing"):
+        fit.amplitude_at_level([0.4, 0.2, 0.1, 0.8], thd, -40.0)
