@@ -42,7 +42,7 @@ Cloadn outn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-tran {step} {stop} {start} {step}
+tran {step} {stop} {save_from} {step}
 let vout = v(outp)-v(outn)
 wrdata {name}.txt vout
 .endc
@@ -103,7 +103,7 @@ def main():
         name = f"thd_{int(round(vpp * 1000))}mvpp"
         table = run(folder, name, DECK.format(
             title=f"THD at {vpp * 1000:.0f} mVpp", cards=cards, vtune=f"Vtune vtune 0 {vtune:.6g}", amplitude=vpp / 4,
-            tone=TONE, step=step, start=f"{start:.6g}", stop=f"{stop:.6g}", name=name))
+            tone=TONE, step=step, save_from=f"{start - period / 8:.6g}", stop=f"{stop:.6g}", name=name))
         value = measure.thd_db(table["time"], table["vout"], TONE, start, stop)
         thd.append(value)
         rows.append((args.corner, vpp, value))
@@ -123,7 +123,8 @@ def main():
     stop = start + SPECTRUM_PERIODS * period
     table = run(folder, "spectrum", DECK.format(
         title="64-period spectrum at 400 mVpp with the tuning loop", cards=cards, vtune=LOOP.format(fref=FREF),
-        amplitude=0.1, tone=TONE, step=step, start=f"{start:.6g}", stop=f"{stop:.6g}", name="spectrum"))
+        amplitude=0.1, tone=TONE, step=step, save_from=f"{start - period / 8:.6g}", stop=f"{stop:.6g}",
+        name="spectrum"))
     points = 1 << int(math.ceil(math.log2(SPECTRUM_PERIODS * 64)))
     levels = measure.harmonics_dbc(table["time"], table["vout"], TONE, start, stop, (2, 3, REF_HARMONIC), points=points)
     print(f"model_spectrum_thd_db = {measure.thd_db(table['time'], table['vout'], TONE, start, stop, points=points):.2f}")
