@@ -414,6 +414,9 @@ def main():
     print(f"fit_input_gates_pf = {1e12 * cin:.4f}")
 
     # MODEL: LOCK RULE, AC AND NOISE
+    # The rows take the lock rule gm / |G + j w_ref C_rep| = 2, because both of its terms are
+    # fitted from block runs. The model's own loop has detector and integrator constants that
+    # no block run gives, so its VTUNE is printed beside as a check of the rule.
     model_vtune = fit.lock_vtune(law, loss, c_rep, FREF)
     print(f"model_vtune_v = {model_vtune:.5f}")
     law_values = dict(vtune_ref=law.reference, gm_ref=law.gm, gm_slope=law.slope, gm_curve=law.curve)
