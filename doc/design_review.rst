@@ -280,7 +280,7 @@ size. Its figures are from the schematic at commit a0c84ba.
      - serious
      - Not mended yet. A servo on the replica's output DC, tried and reverted, took the 10 kHz phase cutoff to -3.4 to +1.9% but broke the startup rows (design failures).
      - Rows ``cutoff_10k_mismatch`` and ``cutoff_1k_mismatch``, and
-       ``tune_offset``, which prints each term's share. On the lower VCM with the larger integrator the 10 samples spread -4.33 to -1.67% (10 kHz) and -0.56 to +2.80% (1 kHz), met with little margin (``signoff sim ... --samples 10`` at commit a8d7510).
+       ``tune_offset``, which prints each term's share. On the final circuit the 10 samples spread -2.90 to +0.83% (10 kHz, ``signoff run`` at commit 2e934f6) and -0.84 to +4.74% (1 kHz, ``signoff sim ... filter_1k --samples 10`` at commit 1aae7fa), met with little margin at 1 kHz.
    * - D3
      - ``loops`` broke one detector gate while the reference pair closed
        the loop through the shared tail, so its 167 to 178 degrees were not
@@ -381,5 +381,5 @@ reviewer who worked by hand calculation from the plan's figures.
        see (about -1.1% at 10 kHz), and separate detectors leave REF
        against the mean of two replica detectors.
      - serious
-     - Not mended yet. The buffer lags 1.86 degrees at 10 kHz at tt, which reads the phase cutoff about 1.4% low, and the ratio is not yet changed for it.
+     - The buffer lags 1.86 degrees at 10 kHz at tt, which reads the phase cutoff about 1.4% low. C_rep was raised 2.5% so that the phase cutoff sits near zero at tt (-0.51% at tt, +1.15% at ss_cold, -3.55% at ff_hot in ``signoff run`` at commit 2e934f6). The separate detectors are unchanged.
      - Rows ``cutoff_10k`` and ``cutoff_10k_mismatch``.

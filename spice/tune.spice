@@ -239,7 +239,7 @@ XM146 VTUNE short preset VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 p
 
 * REPLICA CAPACITOR
 XC15 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=55.72 L=55.72 $ C_rep unit, floating, sized so that the whole circuit centres the cutoff at tt
-* Bank units are 15% larger than the main unit, so that with the fixed parasitics the
+* Bank units are 16% larger than the main unit, so that with the fixed parasitics the
 * 1 kHz range locks at the same VTUNE as the 10 kHz range in the whole circuit.
 XC16 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.95 L=59.95 $ C_rep bank unit, 1 kHz range
 XC17 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.95 L=59.95 $ C_rep bank unit, 1 kHz range

@@ -17,51 +17,48 @@ Every block is hand-written SPICE on the PDK's nfet_01v8, nfet_01v8_lvt, pfet_01
 
 ## Results
 
-The table below is from the clean-clone CI run of commit d06e1f0. The circuit has changed since: VCM is now referred to an lvt threshold, the regulation amplifiers and PMOS sources are quieter, the neutralisation tracks the MOS corner, and the cutoff is taken from the AC phase. On that circuit (schematic, `signoff sim` of single benches at commits 7025b13 and 7524378) `noise_10k` reads 130.8 uV at tt, 119.7 uV at ss_cold and 146.7 uV at ff_hot, `power_10k` 41.0 uW at tt, `thd_10k` -53.0 dB at ff_hot and -47.9 dB at ss_cold, `cutoff_10k` -1.38% at tt by phase, and the replica's common-mode loop has 50.5 degrees at ss_cold. The whole table is not yet rerun on this circuit.
-
-This is a first cut. Every block is transistors and the whole circuit runs with the sequencer counting. The tuning loop locks both ranges within 3.3% of the cutoff at tt, ss_cold and ff_hot. Over mismatch samples the lock still spreads by up to 17%.
-
-The figures below are from the schematic (no layout exists yet). They come from the clean-clone `.ci/run` of commit d06e1f0 (empty HOME, SIGNOFF OPEN, 26 minutes on 8 cores), whose `signoff run` judged every row, corner and sample. The power figures at ss_cold and ff_hot, which no row judges, come from `signoff sim signoff/tarlin.toml filter_10k filter_1k tune_offset -j 7` on commit 03e9860, whose circuit is the same. Rows that miss stand in `signoff/pending` with their reasons.
+The figures below are from the schematic (no layout exists yet). Except for the 1 kHz rows, they come from `signoff run signoff/tarlin.toml` on commit 2e934f6 (SIGNOFF FAIL, because `function_1k` and `cutoff_1k` then missed at ff_hot by 0.08 dB and 0.11%). Commit 1aae7fa then raised the 1 kHz bank units by 0.3%, and the 1 kHz rows come from `signoff sim signoff/tarlin.toml filter_1k --samples 10 -j 7` on that commit. The bank units change nothing in the 10 kHz range. Rows that miss stand in `signoff/pending` with their reasons. Several met rows have thin margins (see the known limits below).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_10k_typical | min -2 max 2 dB | -0.43 | (tt row) | (tt row) |
-| function_10k | min -2 max 2 dB | -0.43 | -0.57 | -0.60 |
-| function_1k_typical | min -2 max 2 dB | 0.16 | (tt row) | (tt row) |
-| function_1k | min -2 max 2 dB | 0.16 | 0.49 | -1.23 |
-| cutoff_10k | min -5 max 5 % | 0.09 | -2.03 | 1.09 |
-| cutoff_1k | min -5 max 5 % | 1.62 | 3.23 | -2.98 |
-| cutoff_10k_mismatch | min -5 max 5 % | -15.2 to +3.4 over 10 samples | | |
-| cutoff_1k_mismatch | min -5 max 5 % | -17.4 to +6.7 over 10 samples | | |
-| magnitude_10k | max 0.5 dB | 0.058 | | |
-| magnitude_1k | max 0.5 dB | 0.060 | | |
-| group_delay_10k | max 5 % | 0.80 | 0.93 | 2.60 |
-| group_delay_1k | max 5 % | 0.68 | 0.60 | 0.72 |
-| group_delay_10k_mismatch | max 5 % | 0.59 to 4.77 over 10 samples | | |
-| group_delay_1k_mismatch | max 5 % | 0.54 to 3.50 over 10 samples | | |
-| noise_10k | max 150 uV | 216 | 149 | 290 |
-| power_10k | max 50 uW | 41.9 | 34.9 | 48.4 |
-| power_1k | max 50 uW | 41.8 | 35.1 | 47.4 |
-| settle_10k | max 40 cycles | 27 | 25 | 21 |
-| settle_1k | max 40 cycles | 28 | 24 | 27 |
-| reset_length | min 4 max 6 cycles | 5.59 | 4.41 | 5.78 |
-| thd_10k | max -40 dB | -56.2 | -44.4 | -54.3 |
-| thd_10k_mismatch | max -40 dB | -55.9 to -43.6 over 10 samples | | |
-| phase_margin_regulation | min 55 deg | 58.7 | 63.1 | 56.6 |
-| phase_margin_common_mode | min 55 deg | 167 | 167 | 168 |
-| regulation_gain_10k | min 100 | 130 | 129 | 123 |
-| replica_common_mode | max 0.5 % | 3.28 | 6.08 | 0.54 |
+| function_10k | min -2 max 2 dB | -0.08 | 0.38 | -0.94 |
+| function_1k | min -2 max 2 dB | 0.10 | 0.74 | -1.995 |
+| cutoff_10k | min -5 max 5 % | -0.51 | 1.15 | -3.55 |
+| cutoff_1k | min -5 max 5 % | 1.72 | 3.87 | -4.87 |
+| cutoff_10k_mismatch | min -5 max 5 % | -2.90 to +0.83 over 10 samples | | |
+| cutoff_1k_mismatch | min -5 max 5 % | -0.84 to +4.74 over 10 samples | | |
+| magnitude_10k | max 0.5 dB | 0.088 | | |
+| magnitude_1k | max 0.5 dB | 0.086 | | |
+| group_delay_10k | max 5 % | 0.61 | 1.47 | 0.98 |
+| group_delay_1k | max 5 % | 0.64 | 0.65 | 0.61 |
+| group_delay_10k_mismatch | max 5 % | 0.50 to 1.43 over 10 samples | | |
+| group_delay_1k_mismatch | max 5 % | 0.63 to 1.16 over 10 samples | | |
+| noise_10k | max 150 uV | 130.5 | 119.0 | 146.5 |
+| power_10k | max 50 uW | 41.4 | | |
+| power_1k | max 50 uW | 41.1 | | |
+| settle_10k | max 40 cycles | 30 | 21 | 33 |
+| settle_1k | max 40 cycles | 30 | 27 | 26 |
+| reset_length | min 4 max 6 cycles | 5.48 | 5.30 | 5.65 |
+| thd_10k | max -40 dB | -49.4 | -48.9 | -52.7 |
+| thd_10k_mismatch | max -40 dB | -51.7 to -45.8 over 10 samples | | |
+| phase_margin_regulation | min 55 deg | 63.6 | 71.0 | 57.3 |
+| phase_margin_common_mode | min 55 deg | 62.0 | 58.6 | 64.1 |
+| regulation_gain_10k | min 100 | 123 | 123 | 112 |
+| cell_phase_lag | min -1 max 1 mrad | 0.05 | -0.22 | 0.62 |
+| replica_common_mode | max 0.5 % | 2.40 | 12.6 | 1.17 |
 | integrator_offset | max 0.4 mV | sigma 0.362 over 10 samples | | |
-| buffer_linearity | max -60 dB | -93.5 | -80.2 | -103.4 |
-| startup_settle | max 40 cycles | 27 | 26 | 22 |
-| startup_common_mode | max 20 mV | 7.06 | 7.29 | 6.89 |
-| startup_preset | min 0.17 max 0.23 V | 0.057 | 0.056 | 0.104 |
+| buffer_linearity | max -60 dB | -89.8 | -75.1 | -100.8 |
+| startup_settle | max 40 cycles | 37 | 47 | 42 |
+| startup_common_mode | max 20 mV | 8.80 | 9.09 | 8.43 |
+| startup_preset | min 0.17 max 0.23 V | 0.178 | 0.150 | 0.211 |
+| model_cutoff | min -3 max 3 % | 1.50 | 0.04 | 4.23 |
+| model_cutoff_target | min -5 max 5 % | 0.97 | 1.14 | 0.25 |
 | device_operating_points | max 0 | 0 | 0 | 0 |
 | sequencer_cells_fast, after a RANGE change | min 11.5 max 12.5 cycles | 12 | 12 | 11 |
 
-An empty cell is a row that judges only tt. VTUNE ends at 0.200 V (10 kHz) and 0.204 V (1 kHz) at tt, and at 0.199 to 0.216 V over the corners.
+An empty cell is a row that judges only tt. The margins are the worst of every loop at that corner. VTUNE ends at 0.199 V at tt in the 10 kHz range, and at 0.199 to 0.209 V over the corners. At ff_hot the noise splits into M1 41%, PMOS sources 39%, regulation amplifier pair 10% and mirror 7%, and biquad 2 gives 61% of it. Its spec check took 24 minutes and the planted faults 2.6 minutes, on 8 cores.
 
-The response of the filter copy held at the VTUNE that each tt run ended on, and VTUNE from EN, which shows RESET with VTUNE at its preset, FAST for 12 cycles and then tracking (`make run` on commit 03e9860):
+The response of the filter copy held at the VTUNE that each tt run ended on, and VTUNE from EN, which shows RESET with VTUNE at its preset, FAST for 12 cycles and then tracking (`make run` on commit 1aae7fa):
 
 ![Differential response against the prototype](doc/plots/response.png)
 
@@ -69,35 +66,20 @@ The response of the filter copy held at the VTUNE that each tt run ended on, and
 
 ![Output noise, 10 kHz range](doc/plots/noise.png)
 
-Noise and power, from the block benches at tt on commit 6495961 (`gm_noise`, `buffer_noise`, `gm_ac`, `biquad_ac`, `tune_lock`, `bias_startup`, `buffer_thd`, `control_tran`, each run with `signoff sim ... --corner tt --samples 0`):
-
-| share of the noise of one unit cell, 1 Hz to 20 kHz | % |
-|---|---|
-| regulation amplifiers | 59 |
-| PMOS sources | 21 |
-| M1 thermal | 11 |
-| M1 flicker (5.7 uV/sqrt(Hz) at 1 Hz, input-referred) | 9 |
-
-The buffer alone adds 24 uV rms (differential, 1 Hz to 20 kHz).
-
-| block | supply current at tt (uA) |
-|---|---|
-| two biquads (16 cells, 6 replicas, 2 CMFB detectors) | 21.2 |
-| tune | 3.0 |
-| buffer | 0.8 |
-| bias (with the VCM follower) | 0.63 |
-| control (kit cells, logic at 10 kHz) | 0.004 |
-
-One whole-circuit transient of 48 reference cycles, run alone from the `make run` folders of commit 03e9860, took 103 s of wall time at 10 kHz and 72 s at 1 kHz. Its CPU time was 198 s and 136 s, because the Icarus co-simulation of the sequencer runs in a thread of its own beside ngspice's one. `make run` took 4.3 minutes.
+`make run` took 4.8 minutes on commit 1aae7fa for both ranges and the plots. Each whole-circuit transient runs the Icarus co-simulation of the sequencer in a thread of its own beside ngspice's one.
 
 ## Known limits of this cut
 
-- **Lock over mismatch.** Current mismatch between the replica's two halves lands on its 29 MOhm loss, so with mismatch its outputs sit up to 127 mV apart and swing unequally (51 and 103 mV against 80 mV of input in a scratch rerun); the detectors average the two sides, which holds the lock only to first order. The detectors' input restores, followers and leaks also leave a sigma of 1.9 mV of amplitude offset at 57 mV of detector swing (`tune_offset`), about 3.3% of cutoff. Over the 10 whole-circuit samples the cutoff spreads from -15.2% to +3.4% at 10 kHz and from -17.4% to +6.7% at 1 kHz.
-- **Replica common mode.** The replica's common mode at f_ref follows the differential DC offset at its output (about 0.3% of the input per mV, and 16 mV of offset at tt from the restore pair's systematic offset, both from scratch copies of the `tune_lock` deck on commit 03e9860's circuit): 3.3% at tt and 6.1% at ss_cold against 0.5%. The detectors average OUTP and OUTN, so it moves the lock only in second order.
-- **THD at ss_cold.** `thd_10k` reads -44.4 dB at ss_cold and -43.6 dB in the worst mismatch sample, inside the -40 dB limit but short of the -50 dB target.
-- **Noise.** The regulation amplifiers' flicker noise dominates, and the 10 kHz noise is 216 uV at tt and 290 uV at ff_hot against 150 uV.
-- **Co-simulation.** ngspice lowercases the path of the compiled RTL in the `d_cosim` model, so the project must sit at a path without capital letters.
-- **Not built yet:** the Verilog-A model, READY's REF and VTUNE monitors, the sequencer's self-checking bench around the model and its OpenROAD flow, the layout of the first biquad, and the remaining planted faults.
+- **Thin margins.** `function_1k` reads -1.995 dB against -2 dB at ff_hot, `cutoff_1k` -4.87% at ff_hot and +4.74% in the worst mismatch sample, and `noise_10k` 146.5 uV against 150 uV at ff_hot. The 1 kHz range locks about 6.6% lower at ff_hot than at tt, and the cause is not found yet.
+- **Start-up from the supply ramp.** VCM follows VTUNE, so early in FAST VTUNE is kicked to about 0.4 V while REPLICA_IN lags replica_ref, and `startup_settle` misses at ss_cold (47 cycles) and ff_hot (42). At ss_cold the preset is still rising when the ramp ends (`startup_preset` 0.150 V). Settling from EN is within 40 cycles at every corner.
+- **Replica common mode.** The restore pair's unequal drain voltages leave 1 mV at the replica input at ss_cold, which its DC gain turns into 40 mV of output offset, and `replica_common_mode` reads 12.6% there. Cascodes on the pair met the row at every corner but widened the 1 kHz lock spread over mismatch, so they are not in. The detectors average OUTP and OUTN, so this moves the lock only in second order.
+- **Model.** The model's lock-rule cutoff reads 4.2% above the transistors' at ff_hot, where their replica locks at a gain of 1.90 instead of 2.
+- **Co-simulation.** ngspice lowercases the path of the compiled RTL in the `d_cosim` model, so the project must sit at a path without capital letters. A run whose log says that a file could not be opened fails.
+- **Not built yet:** READY's REF and VTUNE monitors, the sequencer's self-checking bench around the model, the layout of the first biquad, and the logic and layout faults. The design failures in `doc/design_failures.rst` give the attempts on every open row.
+
+## Model
+
+The Verilog-A model (`model/`, compiled by `make model` with OpenVAF into `build/model/`) has each biquad as two integrators whose gm follows VTUNE through a law fitted at the corner, with the node capacitances, a cubic term and white and flicker noise. The `model` bench fits every parameter from block runs at its corner (gm_cell, buffer, tune and the filter), locks the transistors' tune block and runs the filter at that VTUNE, and prints the model's cutoff from the lock rule gm / (w_ref C_rep) = 2 beside the transistors'. `make model-records` runs THD against amplitude and a 64-period spectrum on the model; at 400 mVpp the model gives -53.7 dB THD at tt and reaches -40 dB at 0.83 to 0.92 Vpp over the corners (model, bench code of commit 748c8b1).
 
 ## Pins
 
@@ -113,7 +95,7 @@ One whole-circuit transient of 48 reference cycles, run alone from the `make run
 
 ## Tuning
 
-At lock the replica integrator's output amplitude equals its input amplitude, so gm / (w_ref C_rep) = 2 with C_rep per side, and every filter capacitor is a fixed ratio of C_rep. The sequencer asserts RESET for 5 REF cycles after reset or a RANGE change (C_rep shorted, coupled nodes clamped to VCM, VTUNE held at a 0.20 V preset), then FAST for 12 cycles, then tracks. RANGE switches nine more capacitor units into every filter node and into the replica. The replica's bank units are 15% larger than its main unit, because its fixed parasitics do not scale with the bank, so that VTUNE is about the same in both ranges.
+At lock the replica integrator's output amplitude equals its input amplitude, so gm / (w_ref C_rep) = 2 with C_rep per side, and every filter capacitor is a fixed ratio of C_rep. The sequencer asserts RESET for 5 REF cycles after reset or a RANGE change (C_rep shorted, coupled nodes clamped to VCM, VTUNE held at a 0.20 V preset), then FAST for 12 cycles, then tracks. RANGE switches nine more capacitor units into every filter node and into the replica. The replica's bank units are 16% larger than its main unit, because its fixed parasitics do not scale with the bank, so that VTUNE is about the same in both ranges.
 
 ## Blocks
 
