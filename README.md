@@ -116,7 +116,7 @@ The design notes are in `doc/`: the review table (`doc/design_review.rst`), the 
 
 ## Use
 
-The tools come with the machine: ngspice (with `d_cosim` and its Icarus library), Yosys (with `read_slang`), Icarus Verilog and `signoff`, the project's sign-off command. Python needs numpy, scipy, matplotlib and pytest at the versions pinned in `requirements.txt` (`python3 -m pip install -r requirements.txt`); those are the versions that the figures above were made with.
+The tools come with the machine: ngspice (with `d_cosim` and its Icarus library), Yosys (with `read_slang`), Icarus Verilog, OpenVAF (for the model), OpenROAD with its flow scripts, and `signoff`, the project's sign-off command. Python needs numpy, scipy, matplotlib and pytest at the versions pinned in `requirements.txt` (`python3 -m pip install -r requirements.txt`); those are the versions that the figures above were made with.
 
 Run every command from the project's root, where `PDK_ROOT` defaults to /opt/pdk and `FLOW_HOME` (the OpenROAD flow) to /opt/orfs/flow. The figures were made with ngspice 45, Yosys 0.69, Icarus Verilog 13.0, OpenROAD from the flow at /opt/orfs/flow, Python 3.11 and signoff 1.6c.
 
