@@ -41,6 +41,7 @@ Xdut ref vtune vcm rng rng_b reset fast refclk pb pc nb vdd 0 tune
 .control
 set num_threads=1
 save v(vtune) v(xdut.sense_p) v(xdut.sense_n) v(xdut.sense_ref) v(xdut.hold_p) v(xdut.hold_n) v(xdut.hold_ref)
++ v(xdut.outp) v(xdut.outn) v(xdut.xreplica.xp)
 let ncyc = 60
 let period = 1e-4
 tran 0.5u 6m
@@ -71,10 +72,39 @@ let ota_mv = (h_ref - (h_p + h_n)/2)*1000
 let offset = a_ref - a_rep
 let lock_error = 100*offset/a_ref
 
+* SHARES OF THE AMPLITUDE OFFSET
+* At lock the offset is the integrator offset, plus the detector drops (sense peak to hold
+* average) of REF against the mean of the replica pair, less the restore levels likewise.
+* The drop holds the follower and the leak together.
+meas tran pk_ref max v(xdut.sense_ref) from=$&t_a to=$&t_b
+meas tran pk_p max v(xdut.sense_p) from=$&t_a to=$&t_b
+meas tran pk_n max v(xdut.sense_n) from=$&t_a to=$&t_b
+meas tran dc_ref avg v(xdut.sense_ref) from=$&t_a to=$&t_b
+meas tran dc_p avg v(xdut.sense_p) from=$&t_a to=$&t_b
+meas tran dc_n avg v(xdut.sense_n) from=$&t_a to=$&t_b
+let detector_mv = ((pk_ref - h_ref) - (pk_p - h_p + pk_n - h_n)/2)*1000
+let restore_mv = -(dc_ref - (dc_p + dc_n)/2)*1000
+
+* The replica's p-side drain sets its gm against the filter cells' at the same VTUNE.
+meas tran xp avg v(xdut.xreplica.xp) from=$&t_a to=$&t_b
+let replica_amp_mv = -a_ref*(xp - vt)/vt
+
+* The replica's output offset splits the swing unequally between the detectors, which lowered
+* the lock by about 1.5% per 100 mV squared in whole-circuit runs.
+let dout = v(xdut.outp) - v(xdut.outn)
+meas tran out_dc avg dout from=$&t_a to=$&t_b
+let output_offset_mv = out_dc*1000
+let output_offset_share_mv = -a_ref*1.5*out_dc^2
+
 echo "vtune = $&vt"
 echo "detector_amp_mv = $&a_ref"
 echo "offset_mv = $&offset"
 echo "integrator_offset_mv = $&ota_mv"
 echo "lock_error_pct = $&lock_error"
+echo "detector_mv = $&detector_mv"
+echo "restore_mv = $&restore_mv"
+echo "replica_amp_mv = $&replica_amp_mv"
+echo "output_offset_mv = $&output_offset_mv"
+echo "output_offset_share_mv = $&output_offset_share_mv"
 .endc
 .end
