@@ -280,7 +280,7 @@ size. Its figures are from the schematic at commit a0c84ba.
      - serious
      - Not mended yet. A servo on the replica's output DC, tried and reverted, took the 10 kHz phase cutoff to -3.4 to +1.9% but broke the startup rows (design failures).
      - Rows ``cutoff_10k_mismatch`` and ``cutoff_1k_mismatch``, and
-       ``tune_offset``, which prints each term's share. On the final circuit the 10 samples spread -2.90 to +0.83% (10 kHz, ``signoff run`` at commit 2e934f6) and -0.84 to +4.74% (1 kHz, ``signoff sim ... filter_1k --samples 10`` at commit 1aae7fa), met with little margin at 1 kHz.
+       ``tune_offset``, which prints each term's share. On the final circuit the 10 samples spread -2.90 to +0.83% (10 kHz, ``signoff run`` at commit 2e934f6) and -0.84 to +4.74% (1 kHz, ``signoff sim ... filter_1k --samples 10`` at commit 1aae7fa), met with little margin at 1 kHz. ``tune_offset`` prints each term: over the 10 samples at tt the amplitude offset has a sigma of 0.64 mV at 52 mV of detector swing (lock sigma 1.2%), and the terms have sigmas of 0.85 mV (detector drops), 0.26 mV (restores), 0.29 mV (replica amplifier), 0.31 mV (replica output offset, up to 111 mV) and 0.36 mV (integrator), from ``signoff sim signoff/tarlin.toml tune_offset --corner tt --samples 10`` at commit f65b5aa.
    * - D3
      - ``loops`` broke one detector gate while the reference pair closed
        the loop through the shared tail, so its 167 to 178 degrees were not
