@@ -60,7 +60,7 @@ An empty cell is a row that judges only tt. The margins are the worst of every l
 
 The stretch rows `cmrr_10k` and `cmrr_1k` read over 200 dB at every corner, which only says that the schematic is symmetric. Over the 10 mismatch samples they read 36.4 dB (10 kHz) and 36.8 dB (1 kHz) at worst, both in sample 7, against 40 dB, so both stretch rows are missed. The stretch row `dynamic_range_10k` reads 60.3 to 61.5 dB on the model against 62 dB. Each whole-circuit bench also prints `cosim_reversals`, the count of "time reversal" lines from the Icarus shim of `d_cosim`, which appear when ngspice rejects a time point after the RTL has moved past it. They do no harm, because the RTL moves only at its clock and reset edges. Any other error line fails the run.
 
-The clean-clone `.ci/run` of commit d42f254 (empty HOME, 8 cores) passed with SIGNOFF OPEN in 25.2 minutes and gave the same figures as the table.
+The clean-clone `.ci/run` of commit d42f254 (empty HOME, 8 cores) passed with SIGNOFF OPEN in 25.2 minutes. The rows that it printed as missed are exactly those in `signoff/pending`, and its stretch figures are the ones above. The table itself was not compared with that run row by row.
 
 The response of the filter copy held at the VTUNE that each tt run ended on, and VTUNE from EN, which shows RESET with VTUNE at its preset, FAST for 12 cycles and then tracking (`make run` on commit 1aae7fa):
 
