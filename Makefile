@@ -1,5 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+SHELL := /bin/bash
+comma := ,
 
 # LOGIC
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -80,6 +82,27 @@ review-figures: model
 .PHONY: mode-changes
 mode-changes: logic model
 	signoff sim signoff/tarlin.toml mode_changes --corner tt --samples 0
+
+# Each block's shortest bench once at the crossings of the operating ranges, outside CI,
+# into doc/crossings.rst. One signoff sim a corner, so that each verdict names its corner.
+# The table is written even where a run fails; the exit status comes last.
+CROSSING_BENCHES := devices_op,gm_ac,cm_loop,gm_loop,buffer_thd,biquad_ac,bias_startup,control_tran,tune_lock,tune_lock_1k,loops,startup,filter_10k,filter_1k
+CROSSING_CORNERS := ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
+CROSSING_JOBS ?= 4
+
+.PHONY: crossings
+crossings: logic model
+	status=0; rm -rf build/crossings; mkdir -p build/crossings; \
+	for corner in $(subst $(comma), ,$(CROSSING_CORNERS)); do \
+		signoff sim crossings/tarlin_crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) -j $(CROSSING_JOBS) \
+			--corner $$corner --samples 0 --out build/crossings/$$corner 2>&1 | tee build/crossings/$$corner.log; \
+		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	$(PYTHON) scripts/crossings_table.py build/crossings doc/crossings.rst \
+		--benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) \
+		--run "make crossings at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches || echo ' with uncommitted changes')" \
+		|| status=1; \
+	exit $$status
 
 .PHONY: test run plots clean
 test: logic model

@@ -67,7 +67,7 @@ Vtune vtune 0 {vtune}
 Vrng rng 0 {rng}
 Vrngb rngb 0 {rngb}
 Xbias ibias vdd vtune vcm rstn pb pc nb vdd 0 bias
-Xfilter inp inn outp outn vtune vcm rng rngb pb pc nb vdd 0 filter
+Xfilter inp inn outp outn vtune vcm rng rngb 0 pb pc nb vdd 0 filter
 Vinp sourcep 0 dc 0.9 ac 0.5
 Vinn sourcen 0 dc 0.9 ac 0.5 180
 Rinp sourcep inp 20k

@@ -14,13 +14,16 @@ ENABLE = 20e-6
 CYCLES = 48
 STEP = 1 / (12 * FREF)
 LIMIT = 40
+COMMON_MODE_LIMIT = 20.0
 PARALLEL = 2
 
 COUPLED = ("xdut.xtune.replica_in", "xdut.xtune.clock_in", "xdut.xtune.sense_p", "xdut.xtune.sense_n",
            "xdut.xtune.sense_ref")
 REPLICA = ("xdut.xtune.outp", "xdut.xtune.outn")
 B_NODES = ("xdut.xfilter.b1p", "xdut.xfilter.b1n", "xdut.xfilter.b2p", "xdut.xfilter.b2n")
-SAVED = ("xdut.vtune", "xdut.rst_n", "xdut.reset", "xdut.vcm") + B_NODES
+A_NODES = ("xdut.xfilter.xbiquad1.ap", "xdut.xfilter.xbiquad1.an", "xdut.xfilter.xbiquad2.ap",
+           "xdut.xfilter.xbiquad2.an")
+SAVED = ("xdut.vtune", "xdut.rst_n", "xdut.reset", "xdut.vcm") + B_NODES + A_NODES
 
 DECK = """* Tarlin mode change, {name}
 .include {header}
@@ -108,13 +111,14 @@ def relock(table, start, frequency, vdd):
     }
 
 
-def b_node_error_mv(table, frequency):
+# Common mode of each node pair at the end of the run against VCM, in mV.
+def common_mode_error_mv(table, frequency, nodes):
     time = table["time"]
     reference = measure.cycle_averages(time, table["v(xdut.vcm)"], time[-1] - 1 / frequency, frequency, 1)[0]
     errors = {}
-    for pair in (B_NODES[:2], B_NODES[2:]):
-        common = (table[f"v({pair[0]})"] + table[f"v({pair[1]})"]) / 2
-        errors[pair[0]] = (measure.cycle_averages(time, common, time[-1] - 1 / frequency, frequency, 1)[0] - reference) * 1e3
+    for k in range(0, len(nodes), 2):
+        common = (table[f"v({nodes[k]})"] + table[f"v({nodes[k + 1]})"]) / 2
+        errors[nodes[k]] = (measure.cycle_averages(time, common, time[-1] - 1 / frequency, frequency, 1)[0] - reference) * 1e3
     return abs(measure.worst_magnitude(errors)[1])
 
 
@@ -155,27 +159,38 @@ def main():
     with ThreadPoolExecutor(PARALLEL) as pool:
         tables = dict(zip(cases, pool.map(lambda name: run(folder, name, **cases[name]), cases)))
 
-    worst = 0
+    worst, worst_common_mode = 0, 0.0
     for name, table in tables.items():
         if name == "range_to_1k":
             figures = relock(table, change, FREF_LOW, vdd)
+            frequency = FREF_LOW
         elif name.startswith("b_nodes"):
-            figures = relock(table, toggle[-1], FREF, vdd)
-            figures["b_node_cm_error_mv"] = b_node_error_mv(table, FREF)
+            # RESET is counted from the second rise of EN.
+            kept = table["time"] >= toggle[-1]
+            figures = relock({key: value[kept] for key, value in table.items()}, toggle[-1], FREF, vdd)
+            frequency = FREF
         else:
             figures = relock(table, ENABLE, FREF, vdd)
+            frequency = FREF
+        figures["b_node_cm_error_mv"] = common_mode_error_mv(table, frequency, B_NODES)
+        figures["a_node_cm_error_mv"] = common_mode_error_mv(table, frequency, A_NODES)
         for key, value in figures.items():
             print(f"{name}_{key} = {value:.5g}")
         worst = max(worst, figures["relock_cycles"])
+        worst_common_mode = max(worst_common_mode, figures["b_node_cm_error_mv"])
     print(f"relock_cycles_worst = {worst}")
+    print(f"b_node_cm_error_worst_mv = {worst_common_mode:.5g}")
+    failed = False
     if worst > LIMIT:
         print(f"mode changes: a case took {worst} cycles to re-lock, over {LIMIT}", file=sys.stderr)
+        failed = True
+    if worst_common_mode > COMMON_MODE_LIMIT:
+        print(f"mode changes: a node B common mode ended {worst_common_mode:.1f} mV from VCM, over "
+              f"{COMMON_MODE_LIMIT:g}", file=sys.stderr)
+        failed = True
+    if failed:
         sys.exit(1)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError) as error:
-        print(f"mode changes failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    main()

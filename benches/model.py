@@ -191,7 +191,7 @@ FILTER = """* Tarlin model bench, filter at the transistors' tuned VTUNE
 Vtune vtune 0 {vtune}
 Vrng rng 0 {{vdd}}
 Vrngb rngb 0 0
-Xfilter inp inn outp outn vtune vcm rng rngb pb pc nb vdd 0 filter
+Xfilter inp inn outp outn vtune vcm rng rngb 0 pb pc nb vdd 0 filter
 
 * INPUT THROUGH 20 kOhm A SIDE, 2 pF LOADS
 Vinp sourcep 0 dc 0.9 ac 0.5

@@ -1,4 +1,4 @@
-.subckt biquad_1 INP INN OUTP OUTN VTUNE VCM RNG RNG_B PB PC NB VDD VSS
+.subckt biquad_1 INP INN OUTP OUTN VTUNE VCM RNG RNG_B RESET PB PC NB VDD VSS
 
 * INTEGRATOR A
 Xinput INP INN AP AN VTUNE VBPI PB PC VDD VSS gm_cell
@@ -10,6 +10,14 @@ Xreplica_a VCM VCM VTUNE VBPA PB PC VDD VSS cm_replica
 * INTEGRATOR B
 Xforward AP AN OUTP OUTN VTUNE VBPB PB PC VDD VSS gm_cell
 Xcontrol_b AP AN OUTP OUTN VCM VTUNE VBPB PB PC NB VDD VSS cm_control
+
+* RESET CLAMP
+* RESET holds both nodes at VCM while the bias lines come back after EN or a RANGE change.
+* Without it the returning sources latched biquad 2 with node B at 1.5 V and node A near VSS.
+XZAP AP RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near 1 kOhm on, under 1 fF of junction on the node
+XZAN AN RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XZBP OUTP RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XZBN OUTN RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 
 * NODE CAPACITORS
 XCA1 AP AN sky130_fd_pr__cap_mim_m3_1 W=30 L=24.29 $ node A less its gate loads
@@ -230,7 +238,7 @@ Cw_VBPA VBPA VSS 20f $ wire estimate
 Cw_VBPB VBPB VSS 20f $ wire estimate
 .ends biquad_1
 
-.subckt biquad_2 INP INN OUTP OUTN VTUNE VCM RNG RNG_B PB PC NB VDD VSS
+.subckt biquad_2 INP INN OUTP OUTN VTUNE VCM RNG RNG_B RESET PB PC NB VDD VSS
 
 * INTEGRATOR A
 Xinput INP INN AP AN VTUNE VBPI PB PC VDD VSS gm_cell
@@ -242,6 +250,14 @@ Xreplica_a VCM VCM VTUNE VBPA PB PC VDD VSS cm_replica
 * INTEGRATOR B
 Xforward AP AN OUTP OUTN VTUNE VBPB PB PC VDD VSS gm_cell
 Xcontrol_b AP AN OUTP OUTN VCM VTUNE VBPB PB PC NB VDD VSS cm_control
+
+* RESET CLAMP
+* RESET holds both nodes at VCM while the bias lines come back after EN or a RANGE change.
+* Without it the returning sources latched biquad 2 with node B at 1.5 V and node A near VSS.
+XZAP AP RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near 1 kOhm on, under 1 fF of junction on the node
+XZAN AN RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XZBP OUTP RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+XZBN OUTN RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 
 * NODE CAPACITORS
 XCA1 AP AN sky130_fd_pr__cap_mim_m3_1 W=30 L=26.57 $ node A less its gate loads

@@ -1,8 +1,8 @@
-.subckt filter INP INN OUTP OUTN VTUNE VCM RNG RNG_B PB PC NB VDD VSS
+.subckt filter INP INN OUTP OUTN VTUNE VCM RNG RNG_B RESET PB PC NB VDD VSS
 
 * CASCADE
-Xbiquad1 INP INN B1P B1N VTUNE VCM RNG RNG_B PB PC NB VDD VSS biquad_1
-Xbiquad2 B1P B1N B2P B2N VTUNE VCM RNG RNG_B PB PC NB VDD VSS biquad_2
+Xbiquad1 INP INN B1P B1N VTUNE VCM RNG RNG_B RESET PB PC NB VDD VSS biquad_1
+Xbiquad2 B1P B1N B2P B2N VTUNE VCM RNG RNG_B RESET PB PC NB VDD VSS biquad_2
 Xbuffer B2P B2N OUTP OUTN NB VDD VSS buffer
 
 * WIRING

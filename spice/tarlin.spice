@@ -2,7 +2,7 @@
 
 * BLOCKS
 Xbias IBIAS EN VTUNE VCM RST_N PB PC NB VDD VSS bias
-Xfilter INP INN OUTP OUTN VTUNE VCM RNG RNG_B PB PC NB VDD VSS filter
+Xfilter INP INN OUTP OUTN VTUNE VCM RNG RNG_B RESET PB PC NB VDD VSS filter
 Xtune REF VTUNE VCM RNG RNG_B RESET FAST REFCLK PB PC NB VDD VSS tune
 Xcontrol REFCLK RST_N RANGE RNG RNG_B RESET FAST READY VDD VSS control
 

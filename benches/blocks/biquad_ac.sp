@@ -30,7 +30,7 @@ Vsn sn cm dc 0 ac -0.5
 * BIQUAD 1 INTO THE INPUT OF BIQUAD 2
 R1p sp i1p 20k
 R1n sn i1n 20k
-X1 i1p i1n b1p b1n vtune vcm rng rngb pb pc nb vdd 0 biquad_1
+X1 i1p i1n b1p b1n vtune vcm rng rngb 0 pb pc nb vdd 0 biquad_1
 Xload b1p b1n lo lo vtune vbl pb pc vdd 0 gm_cell
 Xload_replica b1p b1n vtune vbl pb pc vdd 0 cm_replica
 Vlo lo cm 0
@@ -38,7 +38,7 @@ Vlo lo cm 0
 * BIQUAD 2 INTO THE BUFFER GATES
 R2p sp i2p 20k
 R2n sn i2n 20k
-X2 i2p i2n b2p b2n vtune vcm rng rngb pb pc nb vdd 0 biquad_2
+X2 i2p i2n b2p b2n vtune vcm rng rngb 0 pb pc nb vdd 0 biquad_2
 C2p b2p 0 50f
 C2n b2n 0 50f
 
