@@ -99,7 +99,7 @@ def main():
         # COMMON-MODE LOOPS OF THE B NODES, 10 kHz BANKS
         for section in (1, 2):
             circuit = BIAS + (f"Vtune vtune 0 {vtune}\n"
-                              f"Xbiquad vcm vcm bp bn vtune vcm vdd 0 pb pc nb vdd 0 sr sr_load biquad_{section}_probe\n")
+                              f"Xbiquad vcm vcm bp bn vtune vcm vdd 0 0 pb pc nb vdd 0 sr sr_load biquad_{section}_probe\n")
             freq, gain = run_case(folder, header, cells_path, probes, circuit, "sr", "sr_load", f"b{section}_{label}",
                                   CM_START)
             report("pm_cm_deg", f"b{section}_{label}", freq, gain)

@@ -26,6 +26,7 @@ printed for it.
 """
 
 ROW_LINE = re.compile(r"^row (\w+), (.+?) on the \w+: .*?\((.+?)\) at \S+?(;.*)?$")
+UNMEASURED_LINE = re.compile(r"^row (\w+), not measured: (.*)$")
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 
@@ -50,9 +51,11 @@ def read_log(path, benches, corner):
     verdicts, failures, unread = {}, [], []
     for line in path.read_text().splitlines():
         if line.startswith("row "):
-            match = ROW_LINE.match(line)
+            match, unmeasured = ROW_LINE.match(line), UNMEASURED_LINE.match(line)
             if match:
                 verdicts[match.group(1)] = (match.group(2), match.group(3))
+            elif unmeasured:
+                failures.append(f"``{unmeasured.group(1)}`` at ``{corner}``: not measured")
             else:
                 unread.append(line)
             continue
