@@ -31,7 +31,7 @@ XM19 short_b short latch_b VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 a
 XM20 short_b flow latch_b VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch gate
 XM21 short short_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 XM22 short short_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
-* gear_step = not (FAST or short)
+* gear_step = not (FAST or short), inverted to gear_fast at the end of the block
 XM23 gear_step FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate
 XM24 gear_step short VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate
 XM25 gear_step_a FAST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate
@@ -201,7 +201,7 @@ XM113 gear_gate gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=4.76 L=20 ad=1.3804 
 XM114 gear_gate RNG gear_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM115 gear_a NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 nA, 10 kHz tracking
 XM116 gear_gate RNG gear_b1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XM117 gear_b1 FAST gear_b2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XM117 gear_b1 gear_fast gear_b2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM118 gear_b2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 nA more, 10 kHz fast
 XM119 gear_gate RNG_B gear_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM120 gear_c NB gear_c_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz tracking
@@ -210,7 +210,7 @@ XM122 gear_c_2 NB gear_c_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.
 XM123 gear_c_3 NB gear_c_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz tracking
 XM123A gear_c_4 NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz tracking
 XM124 gear_gate RNG_B gear_d1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XM125 gear_d1 FAST gear_d2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XM125 gear_d1 gear_fast gear_d2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM126 gear_d2 NB gear_d_1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=20 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 6 nA more, 1 kHz fast
 XM127 gear_d_1 NB gear_d_2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=20 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 6 nA more, 1 kHz fast
 XM128 gear_d_2 NB gear_d_3 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=20 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 6 nA more, 1 kHz fast
@@ -389,4 +389,14 @@ Cw_leak_gate leak_gate VSS 5f $ wire estimate
 Cw_VTUNE VTUNE VSS 20f $ wire estimate
 Cw_preset_mirror preset_mirror VSS 5f $ wire estimate
 Cw_preset_6 preset_6 VSS 5f $ wire estimate
+
+* GEAR DURING RESET
+* The gear runs at its fast current from RESET on, so that the error integrator's mirror,
+* about 50 pF of gate, has charged to its fast operating point before VTUNE is released.
+* Raised only with FAST, the mirror lagged the input pair by about 200 us after the supply
+* ramp, and the 20 to 40 nA between them kicked VTUNE from 0.2 V to 0.4 V.
+* These two devices come last so that every device above keeps its mismatch draw.
+XM27 gear_fast gear_step VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
+XM28 gear_fast gear_step VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+Cw_gear_fast gear_fast VSS 5f $ wire estimate
 .ends tune
