@@ -210,7 +210,7 @@ XM122 gear_c_2 NB gear_c_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.
 XM123 gear_c_3 NB gear_c_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz tracking
 XM123A gear_c_4 NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz tracking
 XM124 gear_gate RNG_B gear_d1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XM125 gear_d1 gear_fast gear_d2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XM125 gear_d1 FAST gear_d2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM126 gear_d2 NB gear_d_1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=20 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 6 nA more, 1 kHz fast
 XM127 gear_d_1 NB gear_d_2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=20 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 6 nA more, 1 kHz fast
 XM128 gear_d_2 NB gear_d_3 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=20 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 6 nA more, 1 kHz fast
@@ -391,10 +391,12 @@ Cw_preset_mirror preset_mirror VSS 5f $ wire estimate
 Cw_preset_6 preset_6 VSS 5f $ wire estimate
 
 * GEAR DURING RESET
-* The gear runs at its fast current from RESET on, so that the error integrator's mirror,
-* about 50 pF of gate, has charged to its fast operating point before VTUNE is released.
-* Raised only with FAST, the mirror lagged the input pair by about 200 us after the supply
-* ramp, and the 20 to 40 nA between them kicked VTUNE from 0.2 V to 0.4 V.
+* In the 10 kHz range the gear runs at its fast current from RESET on, so that the error
+* integrator's mirror, about 50 pF of gate, has charged to its fast operating point before
+* VTUNE is released. Raised only with FAST, the mirror lagged the input pair by about 200 us
+* after the supply ramp, and the 20 to 40 nA between them kicked VTUNE from 0.2 V to 0.4 V.
+* The 1 kHz gear still follows FAST alone, because raising it in RESET too took function_1k
+* at ff_hot from -1.995 to -2.014 dB.
 * These two devices come last so that every device above keeps its mismatch draw.
 XM27 gear_fast gear_step VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 XM28 gear_fast gear_step VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
