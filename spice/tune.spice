@@ -122,22 +122,37 @@ XM64 sense_ref reset_b VCM VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 a
 * one size. Mirrors from a W 4.76 diode to W 0.5 outputs gave 14 nA where 2 were meant, and
 * a 1 kHz current only 6 times lower at ff_hot, so the 1 kHz sense nodes lost 45% of their
 * swing to the restore and the 1 kHz range locked 8% low there.
+* The 1 kHz current is a 25th of the 10 kHz one, not a tenth. With twelve units in series the
+* 1 kHz sense nodes kept only 53% of the swing at ff_hot (71% at 10 kHz), so each mV of error
+* integrator offset cost twice the cutoff, and the 1 kHz lock fell 6.6% from tt to ff_hot.
 XM65 restore_ref restore_ref VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restore reference diode, same size as its mirrors
 XM66 restore_ref RNG restore_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM67 restore_a NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 10 nA, 10 kHz
 XM68 restore_ref RNG_B restore_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XM69_1 restore_c NB restore_c_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
-XM69_2 restore_c_1 NB restore_c_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
-XM69_3 restore_c_2 NB restore_c_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
-XM69_4 restore_c_3 NB restore_c_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
-XM69_5 restore_c_4 NB restore_c_5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
-XM69_6 restore_c_5 NB restore_c_6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
-XM69_7 restore_c_6 NB restore_c_7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
-XM69_8 restore_c_7 NB restore_c_8 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
-XM69_9 restore_c_8 NB restore_c_9 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
-XM69_10 restore_c_9 NB restore_c_10 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
-XM69_11 restore_c_10 NB restore_c_11 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
-XM69_12 restore_c_11 NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.8 nA, 1 kHz: twelve in series
+XM69_1 restore_c NB restore_c_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_2 restore_c_1 NB restore_c_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_3 restore_c_2 NB restore_c_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_4 restore_c_3 NB restore_c_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_5 restore_c_4 NB restore_c_5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_6 restore_c_5 NB restore_c_6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_7 restore_c_6 NB restore_c_7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_8 restore_c_7 NB restore_c_8 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_9 restore_c_8 NB restore_c_9 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_10 restore_c_9 NB restore_c_10 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_11 restore_c_10 NB restore_c_11 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_12 restore_c_11 NB restore_c_12 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_13 restore_c_12 NB restore_c_13 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_14 restore_c_13 NB restore_c_14 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_15 restore_c_14 NB restore_c_15 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_16 restore_c_15 NB restore_c_16 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_17 restore_c_16 NB restore_c_17 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_18 restore_c_17 NB restore_c_18 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_19 restore_c_18 NB restore_c_19 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_20 restore_c_19 NB restore_c_20 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_21 restore_c_20 NB restore_c_21 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_22 restore_c_21 NB restore_c_22 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_23 restore_c_22 NB restore_c_23 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
+XM69_24 restore_c_23 NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.4 nA, 1 kHz: twenty-four in series
 XM73 restore_sink restore_ref VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror 1:1
 XM74 restore_sink restore_sink VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ restore sink diode
 XM75 restore_n restore_ref VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restore bias, mirror 1:1
@@ -239,17 +254,17 @@ XM146 VTUNE short preset VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 p
 
 * REPLICA CAPACITOR
 XC15 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=55.72 L=55.72 $ C_rep unit, floating, sized so that the whole circuit centres the cutoff at tt
-* Bank units are 16% larger than the main unit, so that with the fixed parasitics the
-* 1 kHz range locks at the same VTUNE as the 10 kHz range in the whole circuit.
-XC16 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.95 L=59.95 $ C_rep bank unit, 1 kHz range
-XC17 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.95 L=59.95 $ C_rep bank unit, 1 kHz range
-XC18 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.95 L=59.95 $ C_rep bank unit, 1 kHz range
-XC19 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.95 L=59.95 $ C_rep bank unit, 1 kHz range
-XC20 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.95 L=59.95 $ C_rep bank unit, 1 kHz range
-XC21 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.95 L=59.95 $ C_rep bank unit, 1 kHz range
-XC22 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.95 L=59.95 $ C_rep bank unit, 1 kHz range
-XC23 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.95 L=59.95 $ C_rep bank unit, 1 kHz range
-XC24 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.95 L=59.95 $ C_rep bank unit, 1 kHz range
+* Bank units are 13% larger than the main unit, because the fixed parasitics do not scale
+* with the bank. Their size centres the 1 kHz cutoff between its corners in the whole circuit.
+XC16 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
+XC17 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
+XC18 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
+XC19 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
+XC20 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
+XC21 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
+XC22 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
+XC23 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
+XC24 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
 XM147 OUTP RNG_B bank_p VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bank switch, under 2 kOhm
 XM148 OUTP RNG bank_p VDD sky130_fd_pr__pfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bank switch, under 2 kOhm
 XM149 OUTN RNG_B bank_n VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bank switch, under 2 kOhm
