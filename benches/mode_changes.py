@@ -15,7 +15,7 @@ CYCLES = 48
 STEP = 1 / (12 * FREF)
 LIMIT = 40
 COMMON_MODE_LIMIT = 20.0
-PARALLEL = 2
+PARALLEL = 4
 
 COUPLED = ("xdut.xtune.replica_in", "xdut.xtune.clock_in", "xdut.xtune.sense_p", "xdut.xtune.sense_n",
            "xdut.xtune.sense_ref")

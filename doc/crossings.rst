@@ -1,0 +1,796 @@
+Crossings
+=========
+
+This file is written by ``scripts/crossings_table.py`` from the run of
+``make crossings`` named below. Do not edit it by hand.
+
+Each block's shortest bench ran once, on the schematic, at the crossings of
+the operating ranges that the sign-off corners leave out, one ``signoff sim``
+a corner. The slow and cold crossing (ss, 0 C, 1.7 V) is the sign-off corner
+``ss_cold`` itself, so CI covers it. Rows that read mismatch samples were not
+run here. Each row's verdict at a corner is the one that ``signoff sim``
+printed for it.
+
+
+Run: make crossings at commit 47358be.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature, passives
+   * - ``ff_hot_low_supply``
+     - ff, 1.7 V, 70 C, res and cap low
+   * - ``ss_cold_passives_low``
+     - ss, 1.7 V, 0 C, res and cap low
+   * - ``ff_hot_passives_high``
+     - ff, 1.9 V, 70 C, res and cap high
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ``ff_hot_low_supply``
+     - ``ss_cold_passives_low``
+     - ``ff_hot_passives_high``
+   * - ``cell_phase_lag``
+     - at least -1, at most 1
+     - 0.6767
+     - -0.4431
+     - 0.9378
+   * - ``regulation_gain_10k``
+     - at least 100
+     - 107.7 to 125.1
+     - 139.1 to 146.3
+     - 99.1 to 111 (missed)
+   * - ``buffer_linearity``
+     - at most -60
+     - -81.24
+     - -75.05
+     - -100.8
+   * - ``replica_common_mode``
+     - at most 0.5
+     - 2.224 (missed)
+     - 7.005 (missed)
+     - 0.1292
+   * - ``startup_preset``
+     - at least 0.17, at most 0.23
+     - 0.2116
+     - 0.1456 (missed)
+     - 0.2261
+   * - ``reset_length``
+     - at least 4, at most 6
+     - 5.675
+     - 5.535
+     - 5.422
+   * - ``device_operating_points``
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - ``sequencer_cells_reset``
+     - at least 4.5, at most 5.5
+     - 5
+     - 5
+     - 5
+   * - ``sequencer_cells_fast``
+     - at least 11.5, at most 12.5
+     - 12
+     - 12
+     - 12
+   * - ``sequencer_cells_range``
+     - at least 11.5, at most 12.5
+     - 12
+     - 12
+     - 11 (missed)
+   * - ``function_10k_typical``
+     - at least -2, at most 2
+     - -1.211
+     - -0.2379
+     - -0.2204
+   * - ``function_10k``
+     - at least -2, at most 2
+     - -1.211
+     - -0.2379
+     - -0.2204
+   * - ``function_1k_typical``
+     - at least -2, at most 2
+     - -1.078
+     - 0.2961
+     - -0.7851
+   * - ``function_1k``
+     - at least -2, at most 2
+     - -1.078
+     - 0.2961
+     - -0.7851
+   * - ``cutoff_10k``
+     - at least -5, at most 5
+     - -4.335
+     - -0.5523
+     - -0.7464
+   * - ``cutoff_1k``
+     - at least -5, at most 5
+     - -2.026
+     - 2.587
+     - -1.259
+   * - ``magnitude_10k``
+     - at most 0.5
+     - 0.1988
+     - 0.0655
+     - 0.093
+   * - ``magnitude_1k``
+     - at most 0.5
+     - 0.2007
+     - 0.0661
+     - 0.0889
+   * - ``group_delay_10k``
+     - at most 5
+     - 0.9707
+     - 0.7446
+     - 1.002
+   * - ``group_delay_1k``
+     - at most 5
+     - 0.6227
+     - 0.6938
+     - 0.5846
+   * - ``noise_10k``
+     - at most 150
+     - 146.3
+     - 131
+     - 133.4
+   * - ``power_10k``
+     - at most 50
+     - 37.66
+     - 35
+     - 49.97
+   * - ``power_1k``
+     - at most 50
+     - 36.63
+     - 34.26
+     - 49.8
+   * - ``settle_10k``
+     - at most 40
+     - 34
+     - 33
+     - 38
+   * - ``settle_1k``
+     - at most 40
+     - 31
+     - 30
+     - 25
+   * - ``phase_margin_regulation``
+     - at least 55
+     - 59.73 to 80.19
+     - 65.69 to 77.37
+     - 63.09 to 80.75
+   * - ``phase_margin_common_mode``
+     - at least 55
+     - 64.23 to 85.26
+     - 57.34 to 84.54
+     - 65.09 to 85.3
+   * - ``startup_settle``
+     - at most 40
+     - 34
+     - 36
+     - 38
+   * - ``startup_common_mode``
+     - at most 20
+     - 8.96
+     - 10.24
+     - 7.35
+   * - ``cmrr_10k`` (stretch)
+     - at least 40
+     - 230.7
+     - 243.8
+     - 225.5
+   * - ``cmrr_1k`` (stretch)
+     - at least 40
+     - 239.6
+     - 225.7
+     - 239
+
+``cm_loop`` has no row. Its run printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ff_hot_low_supply``
+     - ``ss_cold_passives_low``
+     - ``ff_hot_passives_high``
+   * - ``pm_cm_b1_v150_dc_gain``
+     - 3543
+     - 3701
+     - 3766
+   * - ``pm_cm_b1_v150_deg``
+     - 79.37
+     - 80.81
+     - 78.76
+   * - ``pm_cm_b1_v150_unity_hz``
+     - 3.659e+04
+     - 3.869e+04
+     - 3.861e+04
+   * - ``pm_cm_b1_v200_dc_gain``
+     - 3306
+     - 3124
+     - 3582
+   * - ``pm_cm_b1_v200_deg``
+     - 81.55
+     - 82.51
+     - 81
+   * - ``pm_cm_b1_v200_unity_hz``
+     - 3.606e+04
+     - 3.793e+04
+     - 3.836e+04
+   * - ``pm_cm_b1_v300_dc_gain``
+     - 913.7
+     - 461.6
+     - 1258
+   * - ``pm_cm_b1_v300_deg``
+     - 83.24
+     - 83.18
+     - 82.7
+   * - ``pm_cm_b1_v300_unity_hz``
+     - 3.365e+04
+     - 3.415e+04
+     - 3.647e+04
+   * - ``pm_cm_b2_v150_dc_gain``
+     - 7205
+     - 7332
+     - 7798
+   * - ``pm_cm_b2_v150_deg``
+     - 66.32
+     - 69.13
+     - 65.19
+   * - ``pm_cm_b2_v150_unity_hz``
+     - 8.391e+04
+     - 8.973e+04
+     - 8.794e+04
+   * - ``pm_cm_b2_v200_dc_gain``
+     - 5903
+     - 4692
+     - 6671
+   * - ``pm_cm_b2_v200_deg``
+     - 70.58
+     - 72.62
+     - 69.49
+   * - ``pm_cm_b2_v200_unity_hz``
+     - 8.435e+04
+     - 8.913e+04
+     - 8.91e+04
+   * - ``pm_cm_b2_v300_dc_gain``
+     - 942.8
+     - 465.1
+     - 1325
+   * - ``pm_cm_b2_v300_deg``
+     - 74.09
+     - 73.96
+     - 72.93
+   * - ``pm_cm_b2_v300_unity_hz``
+     - 7.96e+04
+     - 8.07e+04
+     - 8.609e+04
+   * - ``pm_replica_v150_dc_gain``
+     - 177.5
+     - 194.7
+     - 180.8
+   * - ``pm_replica_v150_deg``
+     - 68.8
+     - 67.77
+     - 72.63
+   * - ``pm_replica_v150_unity_hz``
+     - 4.317e+05
+     - 5.401e+05
+     - 3.531e+05
+   * - ``pm_replica_v200_dc_gain``
+     - 187
+     - 202.2
+     - 190.9
+   * - ``pm_replica_v200_deg``
+     - 70.27
+     - 69.26
+     - 73.85
+   * - ``pm_replica_v200_unity_hz``
+     - 4.566e+05
+     - 5.649e+05
+     - 3.734e+05
+   * - ``pm_replica_v300_dc_gain``
+     - 193.5
+     - 151.3
+     - 199.7
+   * - ``pm_replica_v300_deg``
+     - 72.08
+     - 77.29
+     - 75.22
+   * - ``pm_replica_v300_unity_hz``
+     - 4.795e+05
+     - 4.265e+05
+     - 3.943e+05
+   * - ``raw_phase``
+     - -100.6
+     - -99.19
+     - -101.2
+
+``gm_loop`` has no row. Its run printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ff_hot_low_supply``
+     - ``ss_cold_passives_low``
+     - ``ff_hot_passives_high``
+   * - ``loop_gain_10k_v150``
+     - 97.9
+     - 126.7
+     - 90.05
+   * - ``loop_gain_10k_v200``
+     - 109.8
+     - 133.2
+     - 98.24
+   * - ``loop_gain_10k_v300``
+     - 118.6
+     - 139.7
+     - 105.1
+   * - ``pm_deg_v150``
+     - 61.64
+     - 67.58
+     - 64.81
+   * - ``pm_deg_v200``
+     - 68.65
+     - 76.88
+     - 71.31
+   * - ``pm_deg_v300``
+     - 81.75
+     - 69.08
+     - 82.02
+   * - ``raw_phase_u``
+     - -118.4
+     - -112.4
+     - -115.2
+   * - ``unity_hz_v150``
+     - 5.938e+05
+     - 8.048e+05
+     - 5.18e+05
+   * - ``unity_hz_v200``
+     - 6.803e+05
+     - 9.657e+05
+     - 5.809e+05
+   * - ``unity_hz_v300``
+     - 8.307e+05
+     - 2.398e+06
+     - 6.676e+05
+
+``biquad_ac`` has no row. Its run printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ff_hot_low_supply``
+     - ``ss_cold_passives_low``
+     - ``ff_hot_passives_high``
+   * - ``bq1_10k_dc_gain``
+     - 1
+     - 0.9995
+     - 1
+   * - ``bq1_10k_f0_err_pct``
+     - -6.282
+     - 22.17
+     - -20.26
+   * - ``bq1_10k_f0_hz``
+     - 1.008e+04
+     - 1.314e+04
+     - 8574
+   * - ``bq1_10k_q``
+     - 0.5559
+     - 0.5564
+     - 0.556
+   * - ``bq1_10k_q_err_pct``
+     - -0.2473
+     - -0.1535
+     - -0.2291
+   * - ``bq1_1k_dc_gain``
+     - 1
+     - 0.9995
+     - 1
+   * - ``bq1_1k_f0_err_pct``
+     - -3.505
+     - 26.6
+     - -23.41
+   * - ``bq1_1k_f0_hz``
+     - 1038
+     - 1361
+     - 823.5
+   * - ``bq1_1k_q``
+     - 0.5576
+     - 0.5579
+     - 0.5576
+   * - ``bq1_1k_q_err_pct``
+     - 0.05634
+     - 0.1019
+     - 0.04545
+   * - ``bq2_10k_dc_gain``
+     - 1
+     - 0.9995
+     - 1
+   * - ``bq2_10k_f0_err_pct``
+     - -4.805
+     - 24.34
+     - -21.57
+   * - ``bq2_10k_f0_hz``
+     - 1.51e+04
+     - 1.973e+04
+     - 1.244e+04
+   * - ``bq2_10k_q``
+     - 1.074
+     - 1.074
+     - 1.059
+   * - ``bq2_10k_q_err_pct``
+     - 0.7904
+     - 0.7924
+     - -0.5446
+   * - ``bq2_1k_dc_gain``
+     - 1
+     - 0.9995
+     - 1
+   * - ``bq2_1k_f0_err_pct``
+     - -3.372
+     - 26.79
+     - -23.56
+   * - ``bq2_1k_f0_hz``
+     - 1533
+     - 2012
+     - 1213
+   * - ``bq2_1k_q``
+     - 1.066
+     - 1.067
+     - 1.064
+   * - ``bq2_1k_q_err_pct``
+     - 0.07424
+     - 0.1326
+     - -0.0927
+   * - ``cm_error_a1_mv``
+     - -8.066
+     - -8.813
+     - -7.7
+   * - ``cm_error_a2_mv``
+     - -8.066
+     - -8.813
+     - -7.7
+   * - ``cm_error_b1_mv``
+     - 3.584
+     - 5.222
+     - 3.677
+   * - ``cm_error_b2_mv``
+     - 3.584
+     - 5.222
+     - 3.677
+   * - ``q_error_pct``
+     - -0.2473
+     - -0.1535
+     - -0.2291
+   * - ``raw_a1``
+     - 0.7811
+     - 0.8561
+     - 0.782
+   * - ``raw_a2``
+     - 0.7811
+     - 0.8561
+     - 0.782
+   * - ``raw_an1``
+     - 0.7811
+     - 0.8561
+     - 0.782
+   * - ``raw_an2``
+     - 0.7811
+     - 0.8561
+     - 0.782
+   * - ``raw_b1``
+     - 0.7927
+     - 0.8701
+     - 0.7934
+   * - ``raw_b2``
+     - 0.7927
+     - 0.8701
+     - 0.7934
+   * - ``raw_bn1``
+     - 0.7927
+     - 0.8701
+     - 0.7934
+   * - ``raw_bn2``
+     - 0.7927
+     - 0.8701
+     - 0.7934
+   * - ``raw_cm``
+     - 0.7892
+     - 0.8649
+     - 0.7897
+   * - ``raw_ia``
+     - 0.4798
+     - 0.368
+     - 0.5639
+   * - ``raw_ra``
+     - 0.9288
+     - 0.9586
+     - 0.9017
+   * - ``raw_rb``
+     - 0.7154
+     - 0.8329
+     - 0.6068
+   * - ``raw_supply``
+     - -1.855e-05
+     - -2.091e-05
+     - -1.871e-05
+   * - ``supply_ua``
+     - 18.55
+     - 20.91
+     - 18.71
+   * - ``w0_rad_s``
+     - 6.332e+04
+     - 8.254e+04
+     - 5.387e+04
+
+``bias_startup`` has no row. Its run printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ff_hot_low_supply``
+     - ``ss_cold_passives_low``
+     - ``ff_hot_passives_high``
+   * - ``en_release_us``
+     - 85.89
+     - 98.36
+     - 111.5
+   * - ``idd_all``
+     - -7.602e-07
+     - -7.271e-07
+     - -7.879e-07
+   * - ``idd_off_na``
+     - 38.76
+     - 27.64
+     - 44.59
+   * - ``idd_pd``
+     - -3.876e-08
+     - -2.764e-08
+     - -4.459e-08
+   * - ``idd_ua``
+     - 0.6617
+     - 0.6273
+     - 0.6881
+   * - ``inb``
+     - 1.022e-07
+     - 1.018e-07
+     - 1.029e-07
+   * - ``ipb``
+     - 9.847e-08
+     - 9.981e-08
+     - 9.985e-08
+   * - ``ipb_end``
+     - 9.847e-08
+     - 9.981e-08
+     - 9.985e-08
+   * - ``nb_load_na``
+     - 102.2
+     - 101.8
+     - 102.9
+   * - ``nb_off``
+     - 1.165e-08
+     - 6.327e-10
+     - 1.081e-08
+   * - ``nb_off_mv``
+     - 1.165e-05
+     - 6.327e-07
+     - 1.081e-05
+   * - ``pb_load_end_na``
+     - 98.47
+     - 99.81
+     - 99.85
+   * - ``pb_load_na``
+     - 98.47
+     - 99.81
+     - 99.85
+   * - ``pb_off``
+     - 1.7
+     - 1.7
+     - 1.9
+   * - ``pb_off_mv``
+     - 0
+     - 0
+     - 0
+   * - ``pb_vsd_mv``
+     - 217.8
+     - 205.1
+     - 219.2
+   * - ``pc_off``
+     - 1.7
+     - 1.7
+     - 1.9
+   * - ``pc_off_mv``
+     - 0
+     - 0
+     - 0
+   * - ``por_after_15v_us``
+     - 45.29
+     - 70.09
+     - 71.7
+   * - ``por_release_us``
+     - 133.5
+     - 158.3
+     - 150.7
+   * - ``rst_early``
+     - 0.1891
+     - 0.01272
+     - 0.15
+   * - ``rst_early_v``
+     - 0.1891
+     - 0.01272
+     - 0.15
+   * - ``rst_off``
+     - 4.97e-06
+     - 0.0002337
+     - 0.0001331
+   * - ``rst_off_v``
+     - 4.97e-06
+     - 0.0002337
+     - 0.0001331
+   * - ``rst_run``
+     - 1.7
+     - 1.7
+     - 1.9
+   * - ``rst_run_v``
+     - 1.7
+     - 1.7
+     - 1.9
+   * - ``t15``
+     - 8.824e-05
+     - 8.824e-05
+     - 7.895e-05
+   * - ``trel``
+     - 0.0001335
+     - 0.0001583
+     - 0.0001507
+   * - ``tren``
+     - 0.0006359
+     - 0.0006484
+     - 0.0006615
+   * - ``vcm_run``
+     - 0.7892
+     - 0.8649
+     - 0.7897
+   * - ``vcm_v``
+     - 0.7892
+     - 0.8649
+     - 0.7897
+   * - ``vdd_run``
+     - 1.7
+     - 1.7
+     - 1.9
+   * - ``vsrc``
+     - 1.482
+     - 1.495
+     - 1.681
+
+``tune_lock_1k`` has no row. Its run printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ff_hot_low_supply``
+     - ``ss_cold_passives_low``
+     - ``ff_hot_passives_high``
+   * - ``clk_a``
+     - 0.06891
+     - 0.0689
+     - 0.06893
+   * - ``clk_b``
+     - 0.07391
+     - 0.0739
+     - 0.07393
+   * - ``cm_share_pct``
+     - 1.719
+     - 3.915
+     - 4.931
+   * - ``cmc``
+     - 4.63e-06
+     - -9.37e-06
+     - 1.54e-05
+   * - ``cms``
+     - -3.629e-06
+     - 7.86e-06
+     - -9.92e-06
+   * - ``cyc_avg``
+     - 0.1883
+     - 0.1742
+     - 0.2048
+   * - ``idd``
+     - -2.585e-06
+     - -2.379e-06
+     - -3.192e-06
+   * - ``idd_ua``
+     - 2.585
+     - 2.379
+     - 3.192
+   * - ``inc``
+     - 0.0001743
+     - 0.0001963
+     - 0.000164
+   * - ``input_amp_mv``
+     - 68.44
+     - 62.48
+     - 74.3
+   * - ``ins``
+     - 0.0002945
+     - 0.000243
+     - 0.0003333
+   * - ``onc``
+     - -0.0002481
+     - -0.0002276
+     - -0.0002767
+   * - ``ons``
+     - 0.0001874
+     - 0.0002191
+     - 0.0001785
+   * - ``opc``
+     - 0.0002573
+     - 0.0002088
+     - 0.0003075
+   * - ``ops``
+     - -0.0001946
+     - -0.0002034
+     - -0.0001983
+   * - ``outn_amp_mv``
+     - 62.17
+     - 63.19
+     - 65.86
+   * - ``outp_amp_mv``
+     - 64.53
+     - 58.31
+     - 73.18
+   * - ``refclk_period_us``
+     - 1000
+     - 1000
+     - 999.7
+   * - ``ripple_mv``
+     - 1.33
+     - 3.529
+     - 1.174
+   * - ``settle_cycles``
+     - 26
+     - 27
+     - 27
+   * - ``vt_max``
+     - 0.2031
+     - 0.162
+     - 0.2624
+   * - ``vt_min``
+     - 0.2018
+     - 0.1584
+     - 0.2612
+   * - ``vtune``
+     - 0.2025
+     - 0.1604
+     - 0.2619
+
+Misses
+------
+
+- ``regulation_gain_10k`` at ``ff_hot_passives_high``: 99.1 to 111 against at least 100 (missed)
+- ``replica_common_mode`` at ``ff_hot_low_supply``: 2.224 against at most 0.5 (missed)
+- ``replica_common_mode`` at ``ss_cold_passives_low``: 7.005 against at most 0.5 (missed)
+- ``startup_preset`` at ``ss_cold_passives_low``: 0.1456 against at least 0.17, at most 0.23 (missed)
+- ``sequencer_cells_range`` at ``ff_hot_passives_high``: 11 against at least 11.5, at most 12.5 (missed)
+
+Runs that failed
+----------------
+
+None.
+
+Figures not printed
+-------------------
+
+None.
