@@ -77,7 +77,10 @@ First review
      - A power-on reset in ``bias``. RST_N (power-on reset and EN) resets
        the sequencer, whose RESET holds VTUNE at the 0.20 V preset.
      - ``startup`` prints VTUNE at the end of the ramp (row
-       ``startup_preset``) and the settling from the ramp.
+       ``startup_preset``) and the settling from the ramp. In the 10 kHz
+       range the error integrator's gear runs at its fast current from
+       RESET on, so that its mirror is at its operating point when VTUNE
+       is released (design failures, the kick at the start of FAST).
    * - R8
      - When EN rises at a random REF phase, the detectors hold false peaks
        and the constant leak needs 35 to 117 cycles to shed them.
@@ -86,9 +89,16 @@ First review
        detectors for 5 cycles. Every RANGE change repeats it.
      - ``benches/blocks/tune_reset.sp`` starts the tune block from +/-0.3 V
        on the coupled nodes and 200 mV on C_rep and settles in 20 cycles
-       (tune alone, tt, ideal sequencer). The whole-filter cases (EN at four
-       REF phases, a RANGE change) are not run yet and stand in
-       signoff/pending.
+       (tune alone, tt, ideal sequencer). ``make mode-changes`` runs the
+       whole filter at tt from EN at REF phases of 0, 90, 180 and 270
+       degrees (re-lock in 37, 38, 30 and 30 cycles), from the coupled nodes
+       displaced by +0.3 and -0.3 V (37 and 37), from 200 mV on C_rep (37),
+       from EN toggled off and on with the B nodes displaced by +/-0.3 V
+       (37 and 37) and across a RANGE change while tracking (30). It fails
+       above 40 cycles or with a node B common mode more than 20 mV from VCM
+       at the end, and the worst was 4.6 mV (commit 8e3e2c0, schematic).
+       The EN toggle first latched biquad 2 (design failures), so RESET
+       now clamps the filter nodes too.
    * - R9
      - The sequencer's counter starts in any state at power-up.
      - serious
@@ -209,13 +219,13 @@ were rerun bench by bench.
      - The divider is gone and the coupling is 14.5 pF, for 80 mV of
        replica input. The restore chain on REPLICA_IN, which rectified the
        swing into 3 to 6 mV between the replica inputs, is a differential
-       pair now, and the restore bias comes from NB units. The 10 kHz lock
-       is within 2.1% and the 1 kHz lock within 3.3% at every corner. Over
-       mismatch the detectors still spread it (``tune_offset``: sigma
-       1.9 mV of amplitude offset at 57 mV). These figures are from the
-       clean-clone CI run of commit d06e1f0.
-     - Rows ``cutoff_10k``, ``cutoff_1k`` (met), ``cutoff_10k_mismatch``
-       and ``cutoff_1k_mismatch`` (still open).
+       pair now, and the restore bias comes from NB units. The phase cutoff
+       reads -0.52, +1.09 and -3.51% at 10 kHz and +1.37, +2.77 and -1.90%
+       at 1 kHz at tt, ss_cold and ff_hot, and -2.82 to +0.46% (10 kHz)
+       and -2.51 to +4.41% (1 kHz) over the 10 mismatch samples, from
+       the clean-clone CI run of commit 8e3e2c0 (schematic).
+     - Rows ``cutoff_10k``, ``cutoff_1k``, ``cutoff_10k_mismatch``
+       and ``cutoff_1k_mismatch``, all met.
    * - C5
      - ``thd_10k`` read -32.6 dB at tt because its window covered REF
        cycles 20 to 30, inside FAST, while VTUNE still ramped.
@@ -223,7 +233,7 @@ were rerun bench by bench.
      - The window is one whole period of the 2 kHz tone from cycle 40
        after EN, after lock, with tuning live. H2 to H5 and the REF spur
        are printed apart.
-     - Rows ``thd_10k`` and ``thd_10k_mismatch``. It reads -53.0 dB at ff_hot (``signoff sim ... thd_10k --corner ff_hot`` at commit 7524378) and -47.9 dB at ss_cold (commit 7025b13), schematic.
+     - Rows ``thd_10k`` and ``thd_10k_mismatch``. It reads -49.3, -48.8 and -52.9 dB at tt, ss_cold and ff_hot, and -46.7 dB in the worst mismatch sample, in the clean-clone CI run of commit 8e3e2c0 (schematic).
    * - C6
      - Regulation amplifier mirrors and unsaturated PMOS sources set the
        noise (210 uV at tt against 150 uV).
@@ -271,7 +281,7 @@ size. Its figures are from the schematic at commit a0c84ba.
      - VCM is referred to an nfet_01v8_lvt threshold in the bias block
        (VT + VTUNE + VM, VM near 0.15 V). The amplifier mirror is degenerated, the pair is larger and the PMOS sources have four times the flicker area, re-compensated with a 4 pF mirror pole. The design failures list the attempts.
      - Row ``noise_10k`` at every corner and the split by device group
-       printed by ``filter_10k``. It reads 130.8 uV at tt, 119.7 uV at ss_cold and 146.7 uV at ff_hot (``filter_10k`` at commit 7025b13, schematic).
+       printed by ``filter_10k``. It reads 130.5 uV at tt, 119.0 uV at ss_cold and 146.5 uV at ff_hot in the clean-clone CI run of commit 8e3e2c0 (schematic).
    * - D2
      - The cutoff spread from -15.2% to +3.4% (10 kHz) over the mismatch
        samples. The replica's output offset on its 29 MOhm loss chain
@@ -280,7 +290,7 @@ size. Its figures are from the schematic at commit a0c84ba.
      - serious
      - Not mended yet. A servo on the replica's output DC, tried and reverted, took the 10 kHz phase cutoff to -3.4 to +1.9% but broke the startup rows (design failures).
      - Rows ``cutoff_10k_mismatch`` and ``cutoff_1k_mismatch``, and
-       ``tune_offset``, which prints each term's share. On the final circuit the 10 samples spread -2.90 to +0.83% (10 kHz, ``signoff run`` at commit 2e934f6) and -0.84 to +4.74% (1 kHz, ``signoff sim ... filter_1k --samples 10`` at commit 1aae7fa), met with little margin at 1 kHz. ``tune_offset`` prints each term: over the 10 samples at tt the amplitude offset has a sigma of 0.64 mV at 52 mV of detector swing (lock sigma 1.2%), and the terms have sigmas of 0.85 mV (detector drops), 0.26 mV (restores), 0.29 mV (replica amplifier), 0.31 mV (replica output offset, up to 111 mV) and 0.36 mV (integrator), from ``signoff sim signoff/tarlin.toml tune_offset --corner tt --samples 10`` at commit f65b5aa.
+       ``tune_offset``, which prints each term's share. On the final circuit the 10 samples spread -2.82 to +0.46% (10 kHz) and -2.51 to +4.41% (1 kHz) in the clean-clone CI run of commit 8e3e2c0, met with little margin at 1 kHz. ``tune_offset`` prints each term: over the 10 samples at tt the amplitude offset has a sigma of 0.64 mV at 52 mV of detector swing (lock sigma 1.2%), and the terms have sigmas of 0.85 mV (detector drops), 0.26 mV (restores), 0.29 mV (replica amplifier), 0.31 mV (replica output offset, up to 111 mV) and 0.36 mV (integrator), from ``signoff sim signoff/tarlin.toml tune_offset --corner tt --samples 10`` at commit f65b5aa.
    * - D3
      - ``loops`` broke one detector gate while the reference pair closed
        the loop through the shared tail, so its 167 to 178 degrees were not
@@ -383,3 +393,66 @@ reviewer who worked by hand calculation from the plan's figures.
      - serious
      - The buffer lags 1.86 degrees at 10 kHz at tt, which reads the phase cutoff about 1.4% low. C_rep was raised 2.5% so that the phase cutoff sits near zero at tt (-0.51% at tt, +1.15% at ss_cold, -3.55% at ff_hot in ``signoff run`` at commit 2e934f6). The separate detectors are unchanged.
      - Rows ``cutoff_10k`` and ``cutoff_10k_mismatch``.
+
+Corners, mismatch and crossings
+-------------------------------
+
+The rows were closed over ss_cold, ff_hot and the 10 mismatch samples in
+both ranges, and the circuit was then run at the crossings and through the
+mode changes. Each check below names the run that covers it. Figures are
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - check
+     - run
+     - result
+   * - THD after lock, with H2 to H5 and the REF spur apart
+     - ``thd_10k`` at every corner and sample (C5, D7)
+     - -48.8 dB at worst at ss_cold and -46.7 dB in the worst sample (CI
+       run of commit 8e3e2c0)
+   * - noise at ff_hot at the settled VTUNE, split by device group
+     - ``filter_10k`` (C6, D1, E2)
+     - 146.5 uV at ff_hot, M1 41% and PMOS sources 39% (CI run of commit
+       8e3e2c0)
+   * - neutralisation that tracks
+     - ``gm_ac`` (C7, D4)
+     - ``cell_phase_lag`` 0.62 mrad at worst at ff_hot, 0.94 mrad at the
+       ff crossing with high passives (``make crossings``)
+   * - tuning over mismatch
+     - ``tune_offset``, ``filter_10k`` and ``filter_1k`` over the samples
+       (C4, D2)
+     - ``integrator_offset`` sigma 0.292 mV, cutoff -2.82 to +0.46%
+       (10 kHz) and -2.51 to +4.41% (1 kHz) (CI run of commit 8e3e2c0)
+   * - 1 kHz lock over corners
+     - scratch copies of ``tune_lock`` and ``tune_lock_1k`` with the error
+       integrator made ideal, then ``filter_1k`` at every corner
+     - The integrator's offset drift cost 5.6% of the 6.6% drop, doubled
+       at 1 kHz by a slow sense restore (design failures). With the
+       restore halved, ``cutoff_1k`` reads +1.37, +2.77 and -1.90% (CI run
+       of commit 8e3e2c0).
+   * - start-up from the supply ramp
+     - ``startup`` at every corner (R7)
+     - The error integrator's mirror started FAST below its operating
+       point and VTUNE was kicked to 0.4 V. With the gear on from RESET in
+       the 10 kHz range, ``startup_settle`` reads 38, 30 and 34 cycles (CI
+       run of commit 8e3e2c0).
+   * - CMRR over mismatch
+     - ``filter_10k`` and ``filter_1k`` over the samples, stretch rows
+       ``cmrr_10k_mismatch`` and ``cmrr_1k_mismatch``
+     - 36.4 and 36.6 dB in sample 7 against 40 dB, missed (stretch)
+   * - crossings of the operating ranges
+     - ``make crossings`` into ``doc/crossings.rst``, commit 47358be
+     - One new miss, ``regulation_gain_10k`` at 99.1 at ff, 1.9 V, 70 C
+       with high passives, listed in ``signoff/pending``. The other misses
+       are rows already open at a sign-off corner (``replica_common_mode``,
+       ``startup_preset``, ``sequencer_cells_range``). The first crossing
+       run, before the repairs above, also missed ``startup_settle`` (42
+       cycles) and ``function_1k`` (-2.01 dB at ff, 1.7 V, 70 C).
+   * - mode changes
+     - ``make mode-changes`` at tt, commit 8e3e2c0 (R8)
+     - Re-lock within 38 cycles in every case, node B within 4.6 mV of VCM.
+       The first run found biquad 2 latched after EN was toggled, mended
+       by the RESET clamp on the filter nodes (design failures).

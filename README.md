@@ -17,50 +17,53 @@ Every block is hand-written SPICE on the PDK's nfet_01v8, nfet_01v8_lvt, pfet_01
 
 ## Results
 
-The figures below are from the schematic (no layout exists yet). Except for the 1 kHz rows, they come from `signoff run signoff/tarlin.toml` on commit 2e934f6 (SIGNOFF FAIL, because `function_1k` and `cutoff_1k` then missed at ff_hot by 0.08 dB and 0.11%). Commit 1aae7fa then raised the 1 kHz bank units by 0.3%, and the 1 kHz rows come from `signoff sim signoff/tarlin.toml filter_1k --samples 10 -j 7` on that commit. The bank units change nothing in the 10 kHz range. Rows that miss stand in `signoff/pending` with their reasons. Several met rows have thin margins (see the known limits below).
+The figures below are from the schematic (no layout exists yet), from `signoff run signoff/tarlin.toml` in the clean-clone `.ci/run` of commit 8e3e2c0 (empty HOME, 8 cores), which ended SIGNOFF OPEN. The rows that it failed are exactly the `tarlin:spec` rows in `signoff/pending`, each with its reason. Several met rows have thin margins (see the known limits below).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_10k | min -2 max 2 dB | -0.08 | 0.38 | -0.94 |
-| function_1k | min -2 max 2 dB | 0.10 | 0.74 | -1.995 |
-| cutoff_10k | min -5 max 5 % | -0.51 | 1.15 | -3.55 |
-| cutoff_1k | min -5 max 5 % | 1.72 | 3.87 | -4.87 |
-| cutoff_10k_mismatch | min -5 max 5 % | -2.90 to +0.83 over 10 samples | | |
-| cutoff_1k_mismatch | min -5 max 5 % | -0.84 to +4.74 over 10 samples | | |
+| function_10k | min -2 max 2 dB | -0.07 | 0.32 | -0.94 |
+| function_1k | min -2 max 2 dB | -0.003 | 0.43 | -1.03 |
+| cutoff_10k | min -5 max 5 % | -0.52 | 1.09 | -3.51 |
+| cutoff_1k | min -5 max 5 % | 1.37 | 2.77 | -1.90 |
+| cutoff_10k_mismatch | min -5 max 5 % | -2.82 (sample 5) to +0.46 (sample 3) | | |
+| cutoff_1k_mismatch | min -5 max 5 % | -2.51 (sample 1) to +4.41 (sample 4) | | |
 | magnitude_10k | max 0.5 dB | 0.088 | | |
 | magnitude_1k | max 0.5 dB | 0.086 | | |
-| group_delay_10k | max 5 % | 0.61 | 1.47 | 0.98 |
-| group_delay_1k | max 5 % | 0.64 | 0.65 | 0.61 |
-| group_delay_10k_mismatch | max 5 % | 0.50 to 1.43 over 10 samples | | |
-| group_delay_1k_mismatch | max 5 % | 0.63 to 1.16 over 10 samples | | |
+| group_delay_10k | max 5 % | 0.62 | 1.48 | 0.98 |
+| group_delay_1k | max 5 % | 0.64 | 0.66 | 0.62 |
+| group_delay_10k_mismatch | max 5 % | 1.37 at worst (sample 10) | | |
+| group_delay_1k_mismatch | max 5 % | 1.20 at worst (sample 5) | | |
 | noise_10k | max 150 uV | 130.5 | 119.0 | 146.5 |
 | power_10k | max 50 uW | 41.4 | | |
-| power_1k | max 50 uW | 41.1 | | |
-| settle_10k | max 40 cycles | 30 | 21 | 33 |
-| settle_1k | max 40 cycles | 30 | 27 | 26 |
-| reset_length | min 4 max 6 cycles | 5.48 | 5.30 | 5.65 |
-| thd_10k | max -40 dB | -49.4 | -48.9 | -52.7 |
-| thd_10k_mismatch | max -40 dB | -51.7 to -45.8 over 10 samples | | |
+| power_1k | max 50 uW | 41.0 | | |
+| settle_10k | max 40 cycles | 38 | 28 | 34 |
+| settle_1k | max 40 cycles | 30 | 33 | 31 |
+| reset_length | min 4 max 6 cycles | 5.47 | 5.31 | 5.65 |
+| thd_10k | max -40 dB | -49.3 | -48.8 | -52.9 |
+| thd_10k_mismatch | max -40 dB | -46.7 at worst (sample 10) | | |
 | phase_margin_regulation | min 55 deg | 63.6 | 71.0 | 57.3 |
 | phase_margin_common_mode | min 55 deg | 62.0 | 58.6 | 64.1 |
 | regulation_gain_10k | min 100 | 123 | 123 | 112 |
 | cell_phase_lag | min -1 max 1 mrad | 0.05 | -0.22 | 0.62 |
 | replica_common_mode | max 0.5 % | 2.40 | 12.6 | 1.17 |
-| integrator_offset | max 0.4 mV | sigma 0.362 over 10 samples | | |
+| integrator_offset | max 0.4 mV | sigma 0.292 over 10 samples | | |
 | buffer_linearity | max -60 dB | -89.8 | -75.1 | -100.8 |
-| startup_settle | max 40 cycles | 37 | 47 | 42 |
-| startup_common_mode | max 20 mV | 8.80 | 9.09 | 8.43 |
-| startup_preset | min 0.17 max 0.23 V | 0.178 | 0.150 | 0.211 |
-| model_cutoff | min -3 max 3 % | 1.50 | 0.04 | 4.23 |
-| model_cutoff_target | min -5 max 5 % | 0.97 | 1.14 | 0.25 |
+| startup_settle | max 40 cycles | 38 | 30 | 34 |
+| startup_common_mode | max 20 mV | 8.82 | 9.16 | 8.42 |
+| startup_preset | min 0.17 max 0.23 V | 0.178 | 0.150 | 0.209 |
+| model_cutoff | min -3 max 3 % | 1.53 | 0.04 | 4.23 |
+| model_cutoff_target | min -5 max 5 % | 0.97 | 1.13 | 0.25 |
 | device_operating_points | max 0 | 0 | 0 | 0 |
 | sequencer_cells_fast, after a RANGE change | min 11.5 max 12.5 cycles | 12 | 12 | 11 |
 
-An empty cell is a row that judges only tt. The margins are the worst of every loop at that corner. VTUNE ends at 0.199 V at tt in the 10 kHz range, and at 0.199 to 0.209 V over the corners. At ff_hot the noise splits into M1 41%, PMOS sources 39%, regulation amplifier pair 10% and mirror 7%, and biquad 2 gives 61% of it. Its spec check took 24 minutes and the planted faults 2.6 minutes, on 8 cores.
+An empty cell is a row that judges only tt. The margins are the worst of every loop at that corner. VTUNE ends at 0.199 V at tt in the 10 kHz range, and at 0.199 to 0.209 V over the corners and both ranges. At ff_hot the noise splits into M1 41%, PMOS sources 39%, regulation amplifier pair 10% and mirror 7%, and biquad 2 gives 61% of it. The spec check took 27.0 minutes and the planted faults 3.5 minutes, and the whole `.ci/run` 30.7 minutes, on 8 cores; another job shared the machine for its first five minutes.
 
-The stretch rows `cmrr_10k` and `cmrr_1k` read over 200 dB at every corner, which only says that the schematic is symmetric. Over the 10 mismatch samples they read 36.4 dB (10 kHz) and 36.8 dB (1 kHz) at worst, both in sample 7, against 40 dB, so both stretch rows are missed. The stretch row `dynamic_range_10k` reads 60.3 to 61.5 dB on the model against 62 dB. Each whole-circuit bench also prints `cosim_reversals`, the count of "time reversal" lines from the Icarus shim of `d_cosim`, which appear when ngspice rejects a time point after the RTL has moved past it. They do no harm, because the RTL moves only at its clock and reset edges. Any other error line fails the run.
+The stretch rows `cmrr_10k` and `cmrr_1k` read over 200 dB at every corner, which only says that the schematic is symmetric. Over the 10 mismatch samples they read 36.4 dB (10 kHz) and 36.6 dB (1 kHz) at worst, both in sample 7, against 40 dB, so both stretch rows are missed. The stretch row `dynamic_range_10k` reads 60.3 to 61.5 dB on the model against 62 dB. Each whole-circuit bench also prints `cosim_reversals`, the count of "time reversal" lines from the Icarus shim of `d_cosim`, which appear when ngspice rejects a time point after the RTL has moved past it. They do no harm, because the RTL moves only at its clock and reset edges. Any other error line fails the run.
 
-The clean-clone `.ci/run` of commit d42f254 (empty HOME, 8 cores) passed with SIGNOFF OPEN in 25.2 minutes. The rows that it printed as missed are exactly those in `signoff/pending`, and its stretch figures are the ones above. The table itself was not compared with that run row by row.
+Two runs lie outside CI, because they take long and judge cases that no row of the specification names:
+
+- `make mode-changes` runs the whole filter at tt from EN at four REF phases, from displaced coupled nodes, from 200 mV on C_rep, from EN toggled off and on, and across a RANGE change while tracking. It fails if VTUNE takes more than 40 cycles to re-lock or a node B common mode ends more than 20 mV from VCM. On commit 8e3e2c0 the worst case re-locked in 38 cycles and node B ended 4.6 mV from VCM (schematic); the design review gives each case.
+- `make crossings` runs each block's shortest bench once at the crossings of the operating ranges that the sign-off corners leave out (ff at 1.7 V, and the passives against the transistors), one `signoff sim` a corner, and writes `doc/crossings.rst` from what `signoff sim` printed. On commit 47358be (the circuit of 8e3e2c0) it took about 30 minutes with three jobs, beside other runs. Its one new miss is `regulation_gain_10k` at 99.1 at ff, 1.9 V and 70 C with high passives, listed in `signoff/pending`; its other misses are rows that already miss at a sign-off corner.
 
 The response of the filter copy held at the VTUNE that each tt run ended on, and VTUNE from EN, which shows RESET with VTUNE at its preset, FAST for 12 cycles and then tracking (`make run` on commit 1aae7fa):
 
@@ -74,8 +77,9 @@ The response of the filter copy held at the VTUNE that each tt run ended on, and
 
 ## Known limits of this cut
 
-- **Thin margins.** `function_1k` reads -1.995 dB against -2 dB at ff_hot, `cutoff_1k` -4.87% at ff_hot and +4.74% in the worst mismatch sample, and `noise_10k` 146.5 uV against 150 uV at ff_hot. The 1 kHz range locks about 6.6% lower at ff_hot than at tt, and the cause is not found yet.
-- **Start-up from the supply ramp.** VCM follows VTUNE, so early in FAST VTUNE is kicked to about 0.4 V while REPLICA_IN lags replica_ref, and `startup_settle` misses at ss_cold (47 cycles) and ff_hot (42). At ss_cold the preset is still rising when the ramp ends (`startup_preset` 0.150 V). Settling from EN is within 40 cycles at every corner.
+- **Thin margins.** `settle_10k` and `startup_settle` read 38 cycles against 40 at tt, and the worst mode change 38. Settling is set by the end of FAST, where VTUNE overshoots by about 1% on its way back, right on the settling band, so equivalent runs of the 10 kHz range count 30 or 37 to 38 cycles. `noise_10k` reads 146.5 uV against 150 uV at ff_hot, and `cutoff_1k_mismatch` +4.41% in sample 4.
+- **Lock drift over corners.** The error integrator's own offset grows by about 0.5 mV from tt to ff_hot, because its mirror diode and its pairs see unequal drain voltages, and it moves the lock about 2.5% lower at ff_hot in both ranges. The slower 1 kHz sense restore made that offset weigh the same in both ranges (it had cost 6.6% at 1 kHz).
+- **Start-up from the supply ramp.** At ss_cold the preset is still rising when the ramp ends (`startup_preset` 0.150 V). Settling from the ramp is within 40 cycles at every corner.
 - **Replica common mode.** The restore pair's unequal drain voltages leave 1 mV at the replica input at ss_cold, which its DC gain turns into 40 mV of output offset, and `replica_common_mode` reads 12.6% there. Cascodes on the pair met the row at every corner but widened the 1 kHz lock spread over mismatch, so they are not in. The detectors average OUTP and OUTN, so this moves the lock only in second order.
 - **Model.** The model's lock-rule cutoff reads 4.2% above the transistors' at ff_hot, where their replica locks at a gain of 1.90 instead of 2.
 - **Co-simulation.** ngspice lowercases the path of the compiled RTL in the `d_cosim` model, so the project must sit at a path without capital letters. A run whose log says that a file could not be opened fails.
@@ -99,7 +103,7 @@ The Verilog-A model (`model/`, compiled by `make model` with OpenVAF into `build
 
 ## Tuning
 
-At lock the replica integrator's output amplitude equals its input amplitude, so gm / (w_ref C_rep) = 2 with C_rep per side, and every filter capacitor is a fixed ratio of C_rep. The sequencer asserts RESET for 5 REF cycles after reset or a RANGE change (C_rep shorted, coupled nodes clamped to VCM, VTUNE held at a 0.20 V preset), then FAST for 12 cycles, then tracks. RANGE switches nine more capacitor units into every filter node and into the replica. The replica's bank units are 16% larger than its main unit, because its fixed parasitics do not scale with the bank, so that VTUNE is about the same in both ranges.
+At lock the replica integrator's output amplitude equals its input amplitude, so gm / (w_ref C_rep) = 2 with C_rep per side, and every filter capacitor is a fixed ratio of C_rep. The sequencer asserts RESET for 5 REF cycles after reset or a RANGE change (C_rep shorted, the tune block's coupled nodes and the filter's nodes clamped to VCM, VTUNE held at a 0.20 V preset), then FAST for 12 cycles, then tracks. RANGE switches nine more capacitor units into every filter node and into the replica. The replica's bank units are 13% larger than its main unit, because its fixed parasitics do not scale with the bank, so that VTUNE is about the same in both ranges.
 
 ## Blocks
 
