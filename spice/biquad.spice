@@ -14,7 +14,7 @@ Xcontrol_b AP AN OUTP OUTN VCM VTUNE VBPB PB PC NB VDD VSS cm_control
 * RESET CLAMP
 * RESET holds both nodes at VCM while the bias lines come back after EN or a RANGE change.
 * Without it the returning sources latched biquad 2 with node B at 1.5 V and node A near VSS.
-XZAP AP RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near 1 kOhm on, under 1 fF of junction on the node
+XZAP AP RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 6.7, about 1 kOhm on by hand estimate, under 1 fF of junction on the node
 XZAN AN RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 XZBP OUTP RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 XZBN OUTN RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
@@ -254,7 +254,7 @@ Xcontrol_b AP AN OUTP OUTN VCM VTUNE VBPB PB PC NB VDD VSS cm_control
 * RESET CLAMP
 * RESET holds both nodes at VCM while the bias lines come back after EN or a RANGE change.
 * Without it the returning sources latched biquad 2 with node B at 1.5 V and node A near VSS.
-XZAP AP RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ near 1 kOhm on, under 1 fF of junction on the node
+XZAP AP RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 6.7, about 1 kOhm on by hand estimate, under 1 fF of junction on the node
 XZAN AN RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 XZBP OUTP RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 XZBN OUTN RESET VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp

@@ -77,7 +77,7 @@ The response of the filter copy held at the VTUNE that each tt run ended on, and
 
 ## Known limits of this cut
 
-- **Thin margins.** `settle_10k` and `startup_settle` read 38 cycles against 40 at tt, and the worst mode change 38. Settling is set by the end of FAST, where VTUNE overshoots by about 1% on its way back, right on the settling band, so equivalent runs of the 10 kHz range count 30 or 37 to 38 cycles. `noise_10k` reads 146.5 uV against 150 uV at ff_hot, and `cutoff_1k_mismatch` +4.41% in sample 4.
+- **Thin margins.** `settle_10k` and `startup_settle` read 38 cycles against 40 at tt, and the worst mode change 38. Settling is set by the end of FAST, where VTUNE overshoots by about 1% on its way back, right on the settling band, so equivalent circuits of the 10 kHz range count 30 or 37 to 38 cycles at tt (`startup` on commits d49ce29 and c0ee501, which differ only in a device that is off at 10 kHz, and the CI run of 8e3e2c0; design failures). `noise_10k` reads 146.5 uV against 150 uV at ff_hot, and `cutoff_1k_mismatch` +4.41% in sample 4.
 - **Lock drift over corners.** The error integrator's own offset grows by about 0.5 mV from tt to ff_hot, because its mirror diode and its pairs see unequal drain voltages, and it moves the lock about 2.5% lower at ff_hot in both ranges. The slower 1 kHz sense restore made that offset weigh the same in both ranges (it had cost 6.6% at 1 kHz).
 - **Start-up from the supply ramp.** At ss_cold the preset is still rising when the ramp ends (`startup_preset` 0.150 V). Settling from the ramp is within 40 cycles at every corner.
 - **Replica common mode.** The restore pair's unequal drain voltages leave 1 mV at the replica input at ss_cold, which its DC gain turns into 40 mV of output offset, and `replica_common_mode` reads 12.6% there. Cascodes on the pair met the row at every corner but widened the 1 kHz lock spread over mismatch, so they are not in. The detectors average OUTP and OUTN, so this moves the lock only in second order.
