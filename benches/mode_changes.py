@@ -193,4 +193,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (measure.MeasureError, KeyError) as error:
+        print(f"mode changes failed: {error}", file=sys.stderr)
+        sys.exit(1)
