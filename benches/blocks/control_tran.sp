@@ -6,25 +6,37 @@ sequencer as transistors at 10 kHz
 Vdd vdd 0 {vdd}
 
 * STIMULUS
-* The kit cells carry no junction or wire capacitance, and ngspice steps across
-* their switching unless told not to. The clock therefore has a 2 ns edge with
-* dense time points around each edge (the waveform repeats every period), and
-* rshunt ties the nodes between stacked devices. Without both, the counter flops
-* gain or lose counts at some edges.
-Vclk refclk_src 0 PWL(
-+ 0n 0 0.1n {0.05*vdd} 0.2n {0.1*vdd} 0.3n {0.15*vdd} 0.4n {0.2*vdd} 0.5n {0.25*vdd}
-+ 0.6n {0.3*vdd} 0.7n {0.35*vdd} 0.8n {0.4*vdd} 0.9n {0.45*vdd} 1n {0.5*vdd} 1.1n {0.55*vdd}
-+ 1.2n {0.6*vdd} 1.3n {0.65*vdd} 1.4n {0.7*vdd} 1.5n {0.75*vdd} 1.6n {0.8*vdd} 1.7n {0.85*vdd}
-+ 1.8n {0.9*vdd} 1.9n {0.95*vdd} 2n {vdd} 2.2n {vdd} 2.5n {vdd} 3n {vdd}
-+ 4n {vdd} 6n {vdd} 10n {vdd} 20n {vdd} 50n {vdd} 100n {vdd}
-+ 200n {vdd} 500n {vdd} 1000n {vdd} 50000n {vdd} 50000.1n {0.95*vdd} 50000.2n {0.9*vdd}
-+ 50000.3n {0.85*vdd} 50000.4n {0.8*vdd} 50000.5n {0.75*vdd} 50000.6n {0.7*vdd} 50000.7n {0.65*vdd} 50000.8n {0.6*vdd}
-+ 50000.9n {0.55*vdd} 50001n {0.5*vdd} 50001.1n {0.45*vdd} 50001.2n {0.4*vdd} 50001.3n {0.35*vdd} 50001.4n {0.3*vdd}
-+ 50001.5n {0.25*vdd} 50001.6n {0.2*vdd} 50001.7n {0.15*vdd} 50001.8n {0.1*vdd} 50001.9n {0.05*vdd} 50002n 0
-+ 50002.2n 0 50002.5n 0 50003n 0 50004n 0 50006n 0 50010n 0
-+ 50020n 0 50050n 0 50100n 0 50200n 0 50500n 0 51000n 0
-+ 100000n 0
-+ ) r=0
+* The kit cells carry no junction or wire capacitance, so the time-step control
+* sees little of a flop's switching, and one long step across a clock edge can
+* leave a flop in the wrong state. Every edge therefore carries breakpoints
+* 0.5 ns apart, after each of which ngspice restarts with a short step. A PWL
+* repeated with r=0 loses these breakpoints in some periods, where a time point
+* lands a rounding error before the edge (at ff_hot FAST then counted 2 to 4 after
+* the RANGE change), and a PULSE loses them too. The clock is thus a series
+* string of one-period sources, each an ordinary PWL at its own absolute times.
+* rshunt ties the nodes between stacked devices.
+.subckt ref_cycle out in td=0
+Vc out in PWL({td} 0 {td+0.5n} {0.25*vdd} {td+1n} {0.5*vdd} {td+1.5n} {0.75*vdd} {td+2n} {vdd}
++ {td+4n} {vdd} {td+20n} {vdd} {td+period/2} {vdd} {td+period/2+0.5n} {0.75*vdd}
++ {td+period/2+1n} {0.5*vdd} {td+period/2+1.5n} {0.25*vdd} {td+period/2+2n} 0
++ {td+period/2+4n} 0 {td+period/2+20n} 0)
+.ends
+.subckt ref_8 out in td=0
+X0 out c1 ref_cycle td={td}
+X1 c1 c2 ref_cycle td={td+period}
+X2 c2 c3 ref_cycle td={td+2*period}
+X3 c3 c4 ref_cycle td={td+3*period}
+X4 c4 c5 ref_cycle td={td+4*period}
+X5 c5 c6 ref_cycle td={td+5*period}
+X6 c6 c7 ref_cycle td={td+6*period}
+X7 c7 in ref_cycle td={td+7*period}
+.ends
+* 40 periods, 0 to 4 ms
+Xref0 refclk_src r1 ref_8 td=0
+Xref1 r1 r2 ref_8 td={8*period}
+Xref2 r2 r3 ref_8 td={16*period}
+Xref3 r3 r4 ref_8 td={24*period}
+Xref4 r4 0 ref_8 td={32*period}
 Rclk refclk_src refclk 100
 Vrst rst_src 0 PWL(0 0 150u 0 150.1u {vdd})
 Rrst rst_src rst_n 1k
