@@ -54,9 +54,9 @@ The figures below are from the schematic (no layout exists yet), from `signoff r
 | model_cutoff | min -3 max 3 % | 1.53 | 0.04 | 4.23 |
 | model_cutoff_target | min -5 max 5 % | 0.97 | 1.13 | 0.25 |
 | device_operating_points | max 0 | 0 | 0 | 0 |
-| sequencer_cells_fast, after a RANGE change | min 11.5 max 12.5 cycles | 12 | 12 | 11 |
+| sequencer_cells_range, FAST after a RANGE change | min 11.5 max 12.5 cycles | 12 | 12 | 12 |
 
-An empty cell is a row that judges only tt. The margins are the worst of every loop at that corner. VTUNE ends at 0.199 V at tt in the 10 kHz range, and at 0.199 to 0.209 V over the corners and both ranges. At ff_hot the noise splits into M1 41%, PMOS sources 39%, regulation amplifier pair 10% and mirror 7%, and biquad 2 gives 61% of it. The spec check took 27.0 minutes and the planted faults 3.5 minutes, and the whole `.ci/run` 30.7 minutes, on 8 cores; another job shared the machine for its first five minutes.
+An empty cell is a row that judges only tt. The `sequencer_cells_range` figures come instead from `signoff sim signoff/tarlin.toml control_tran` on commit cffd3ec, which gave the bench a clock whose edges keep their breakpoints (the CI run of 8e3e2c0 read 11 cycles at ff_hot; see the design failures). The margins are the worst of every loop at that corner. VTUNE ends at 0.199 V at tt in the 10 kHz range, and at 0.199 to 0.209 V over the corners and both ranges. At ff_hot the noise splits into M1 41%, PMOS sources 39%, regulation amplifier pair 10% and mirror 7%, and biquad 2 gives 61% of it. The spec check took 27.0 minutes and the planted faults 3.5 minutes, and the whole `.ci/run` 30.7 minutes, on 8 cores; another job shared the machine for its first five minutes.
 
 The stretch rows `cmrr_10k` and `cmrr_1k` read over 200 dB at every corner, which only says that the schematic is symmetric. Over the 10 mismatch samples they read 36.4 dB (10 kHz) and 36.6 dB (1 kHz) at worst, both in sample 7, against 40 dB, so both stretch rows are missed. The stretch row `dynamic_range_10k` reads 60.3 to 61.5 dB on the model against 62 dB. Each whole-circuit bench also prints `cosim_reversals`, the count of "time reversal" lines from the Icarus shim of `d_cosim`, which appear when ngspice rejects a time point after the RTL has moved past it. They do no harm, because the RTL moves only at its clock and reset edges. Any other error line fails the run.
 
