@@ -12,7 +12,7 @@ run here. Each row's verdict at a corner is the one that ``signoff sim``
 printed for it.
 
 
-Run: make crossings at commit 47358be.
+Run: make crossings at commit 83d896c.
 
 .. list-table::
    :header-rows: 1
@@ -36,14 +36,14 @@ Run: make crossings at commit 47358be.
      - ``ff_hot_passives_high``
    * - ``cell_phase_lag``
      - at least -1, at most 1
-     - 0.6767
-     - -0.4431
-     - 0.9378
+     - 0.6222
+     - -0.5557
+     - 0.8143
    * - ``regulation_gain_10k``
      - at least 100
-     - 107.7 to 125.1
-     - 139.1 to 146.3
-     - 99.1 to 111 (missed)
+     - 109.2 to 133.3
+     - 146.4 to 164.3
+     - 104.4 to 119.9
    * - ``buffer_linearity``
      - at most -60
      - -81.24
@@ -51,19 +51,19 @@ Run: make crossings at commit 47358be.
      - -100.8
    * - ``replica_common_mode``
      - at most 0.5
-     - 2.224 (missed)
-     - 7.005 (missed)
-     - 0.1292
+     - 2.226 (missed)
+     - 7.006 (missed)
+     - 0.1218
    * - ``startup_preset``
      - at least 0.17, at most 0.23
-     - 0.2116
-     - 0.1456 (missed)
-     - 0.2261
+     - 0.2134
+     - 0.1454 (missed)
+     - 0.2235
    * - ``reset_length``
      - at least 4, at most 6
-     - 5.675
-     - 5.535
-     - 5.422
+     - 5.682
+     - 5.513
+     - 5.423
    * - ``device_operating_points``
      - at most 0
      - 0
@@ -83,57 +83,57 @@ Run: make crossings at commit 47358be.
      - at least 11.5, at most 12.5
      - 12
      - 12
-     - 11 (missed)
+     - 12
    * - ``function_10k_typical``
      - at least -2, at most 2
-     - -1.211
-     - -0.2379
-     - -0.2204
+     - -1.21
+     - -0.2407
+     - -0.2289
    * - ``function_10k``
      - at least -2, at most 2
-     - -1.211
-     - -0.2379
-     - -0.2204
+     - -1.21
+     - -0.2407
+     - -0.2289
    * - ``function_1k_typical``
      - at least -2, at most 2
-     - -1.078
-     - 0.2961
-     - -0.7851
+     - -1.101
+     - 0.2908
+     - -0.7932
    * - ``function_1k``
      - at least -2, at most 2
-     - -1.078
-     - 0.2961
-     - -0.7851
+     - -1.101
+     - 0.2908
+     - -0.7932
    * - ``cutoff_10k``
      - at least -5, at most 5
-     - -4.335
-     - -0.5523
-     - -0.7464
+     - -4.332
+     - -0.559
+     - -0.7476
    * - ``cutoff_1k``
      - at least -5, at most 5
-     - -2.026
-     - 2.587
-     - -1.259
+     - -2.025
+     - 2.589
+     - -1.272
    * - ``magnitude_10k``
      - at most 0.5
-     - 0.1988
+     - 0.1989
      - 0.0655
      - 0.093
    * - ``magnitude_1k``
      - at most 0.5
      - 0.2007
      - 0.0661
-     - 0.0889
+     - 0.089
    * - ``group_delay_10k``
      - at most 5
-     - 0.9707
-     - 0.7446
-     - 1.002
+     - 0.9719
+     - 0.7467
+     - 0.9988
    * - ``group_delay_1k``
      - at most 5
-     - 0.6227
-     - 0.6938
-     - 0.5846
+     - 0.6229
+     - 0.6936
+     - 0.5848
    * - ``noise_10k``
      - at most 150
      - 146.3
@@ -143,12 +143,12 @@ Run: make crossings at commit 47358be.
      - at most 50
      - 37.66
      - 35
-     - 49.97
+     - 49.96
    * - ``power_1k``
      - at most 50
      - 36.63
-     - 34.26
-     - 49.8
+     - 34.27
+     - 49.79
    * - ``settle_10k``
      - at most 40
      - 34
@@ -161,14 +161,14 @@ Run: make crossings at commit 47358be.
      - 25
    * - ``phase_margin_regulation``
      - at least 55
-     - 59.73 to 80.19
-     - 65.69 to 77.37
-     - 63.09 to 80.75
+     - 58.97 to 76.29
+     - 62.09 to 77.37
+     - 60.88 to 77.44
    * - ``phase_margin_common_mode``
      - at least 55
-     - 64.23 to 85.26
-     - 57.34 to 84.54
-     - 65.09 to 85.3
+     - 64.21 to 85.26
+     - 57.3 to 84.54
+     - 65.06 to 85.3
    * - ``startup_settle``
      - at most 40
      - 34
@@ -181,14 +181,14 @@ Run: make crossings at commit 47358be.
      - 7.35
    * - ``cmrr_10k`` (stretch)
      - at least 40
-     - 230.7
-     - 243.8
-     - 225.5
+     - 212.7
+     - 233.9
+     - 222.1
    * - ``cmrr_1k`` (stretch)
      - at least 40
-     - 239.6
-     - 225.7
-     - 239
+     - 216.8
+     - 230.8
+     - 247.8
 
 ``cm_loop`` has no row. Its run printed:
 
@@ -205,8 +205,8 @@ Run: make crossings at commit 47358be.
      - 3766
    * - ``pm_cm_b1_v150_deg``
      - 79.37
-     - 80.81
-     - 78.76
+     - 80.82
+     - 78.77
    * - ``pm_cm_b1_v150_unity_hz``
      - 3.659e+04
      - 3.869e+04
@@ -216,9 +216,9 @@ Run: make crossings at commit 47358be.
      - 3124
      - 3582
    * - ``pm_cm_b1_v200_deg``
-     - 81.55
-     - 82.51
-     - 81
+     - 81.56
+     - 82.52
+     - 81.01
    * - ``pm_cm_b1_v200_unity_hz``
      - 3.606e+04
      - 3.793e+04
@@ -229,8 +229,8 @@ Run: make crossings at commit 47358be.
      - 1258
    * - ``pm_cm_b1_v300_deg``
      - 83.24
-     - 83.18
-     - 82.7
+     - 83.19
+     - 82.71
    * - ``pm_cm_b1_v300_unity_hz``
      - 3.365e+04
      - 3.415e+04
@@ -238,39 +238,39 @@ Run: make crossings at commit 47358be.
    * - ``pm_cm_b2_v150_dc_gain``
      - 7205
      - 7332
-     - 7798
+     - 7799
    * - ``pm_cm_b2_v150_deg``
      - 66.32
-     - 69.13
-     - 65.19
+     - 69.16
+     - 65.21
    * - ``pm_cm_b2_v150_unity_hz``
-     - 8.391e+04
-     - 8.973e+04
-     - 8.794e+04
+     - 8.392e+04
+     - 8.976e+04
+     - 8.798e+04
    * - ``pm_cm_b2_v200_dc_gain``
      - 5903
      - 4692
      - 6671
    * - ``pm_cm_b2_v200_deg``
-     - 70.58
-     - 72.62
-     - 69.49
+     - 70.59
+     - 72.65
+     - 69.51
    * - ``pm_cm_b2_v200_unity_hz``
-     - 8.435e+04
+     - 8.436e+04
+     - 8.917e+04
      - 8.913e+04
-     - 8.91e+04
    * - ``pm_cm_b2_v300_dc_gain``
      - 942.8
      - 465.1
      - 1325
    * - ``pm_cm_b2_v300_deg``
-     - 74.09
-     - 73.96
-     - 72.93
+     - 74.11
+     - 73.99
+     - 72.95
    * - ``pm_cm_b2_v300_unity_hz``
-     - 7.96e+04
-     - 8.07e+04
-     - 8.609e+04
+     - 7.962e+04
+     - 8.072e+04
+     - 8.612e+04
    * - ``pm_replica_v150_dc_gain``
      - 177.5
      - 194.7
@@ -281,7 +281,7 @@ Run: make crossings at commit 47358be.
      - 72.63
    * - ``pm_replica_v150_unity_hz``
      - 4.317e+05
-     - 5.401e+05
+     - 5.402e+05
      - 3.531e+05
    * - ``pm_replica_v200_dc_gain``
      - 187
@@ -309,7 +309,7 @@ Run: make crossings at commit 47358be.
      - 3.943e+05
    * - ``raw_phase``
      - -100.6
-     - -99.19
+     - -99.18
      - -101.2
 
 ``gm_loop`` has no row. Its run printed:
@@ -376,67 +376,67 @@ Run: make crossings at commit 47358be.
      - 0.9995
      - 1
    * - ``bq1_10k_f0_err_pct``
-     - -6.282
-     - 22.17
+     - -6.279
+     - 22.18
      - -20.26
    * - ``bq1_10k_f0_hz``
      - 1.008e+04
      - 1.314e+04
-     - 8574
+     - 8575
    * - ``bq1_10k_q``
      - 0.5559
      - 0.5564
      - 0.556
    * - ``bq1_10k_q_err_pct``
-     - -0.2473
-     - -0.1535
-     - -0.2291
+     - -0.2507
+     - -0.1628
+     - -0.2356
    * - ``bq1_1k_dc_gain``
      - 1
      - 0.9995
      - 1
    * - ``bq1_1k_f0_err_pct``
-     - -3.505
+     - -3.504
      - 26.6
      - -23.41
    * - ``bq1_1k_f0_hz``
      - 1038
      - 1361
-     - 823.5
+     - 823.6
    * - ``bq1_1k_q``
      - 0.5576
      - 0.5579
-     - 0.5576
+     - 0.5575
    * - ``bq1_1k_q_err_pct``
-     - 0.05634
-     - 0.1019
-     - 0.04545
+     - 0.056
+     - 0.1009
+     - 0.04478
    * - ``bq2_10k_dc_gain``
      - 1
      - 0.9995
      - 1
    * - ``bq2_10k_f0_err_pct``
-     - -4.805
-     - 24.34
+     - -4.803
+     - 24.35
      - -21.57
    * - ``bq2_10k_f0_hz``
      - 1.51e+04
      - 1.973e+04
      - 1.244e+04
    * - ``bq2_10k_q``
-     - 1.074
-     - 1.074
+     - 1.073
+     - 1.073
      - 1.059
    * - ``bq2_10k_q_err_pct``
-     - 0.7904
-     - 0.7924
-     - -0.5446
+     - 0.7876
+     - 0.7849
+     - -0.5501
    * - ``bq2_1k_dc_gain``
      - 1
      - 0.9995
      - 1
    * - ``bq2_1k_f0_err_pct``
-     - -3.372
+     - -3.371
      - 26.79
      - -23.56
    * - ``bq2_1k_f0_hz``
@@ -448,9 +448,9 @@ Run: make crossings at commit 47358be.
      - 1.067
      - 1.064
    * - ``bq2_1k_q_err_pct``
-     - 0.07424
-     - 0.1326
-     - -0.0927
+     - 0.0739
+     - 0.1317
+     - -0.09332
    * - ``cm_error_a1_mv``
      - -8.066
      - -8.813
@@ -468,9 +468,9 @@ Run: make crossings at commit 47358be.
      - 5.222
      - 3.677
    * - ``q_error_pct``
-     - -0.2473
-     - -0.1535
-     - -0.2291
+     - -0.2507
+     - -0.1628
+     - -0.2356
    * - ``raw_a1``
      - 0.7811
      - 0.8561
@@ -517,7 +517,7 @@ Run: make crossings at commit 47358be.
      - 0.9017
    * - ``raw_rb``
      - 0.7154
-     - 0.8329
+     - 0.833
      - 0.6068
    * - ``raw_supply``
      - -1.855e-05
@@ -529,8 +529,8 @@ Run: make crossings at commit 47358be.
      - 18.71
    * - ``w0_rad_s``
      - 6.332e+04
-     - 8.254e+04
-     - 5.387e+04
+     - 8.255e+04
+     - 5.388e+04
 
 ``bias_startup`` has no row. Its run printed:
 
@@ -688,21 +688,21 @@ Run: make crossings at commit 47358be.
      - 0.0689
      - 0.06893
    * - ``clk_b``
-     - 0.07391
+     - 0.07392
      - 0.0739
      - 0.07393
    * - ``cm_share_pct``
-     - 1.719
-     - 3.915
-     - 4.931
+     - 1.694
+     - 3.914
+     - 4.928
    * - ``cmc``
-     - 4.63e-06
-     - -9.37e-06
-     - 1.54e-05
+     - 4.571e-06
+     - -9.368e-06
+     - 1.539e-05
    * - ``cms``
-     - -3.629e-06
-     - 7.86e-06
-     - -9.92e-06
+     - -3.565e-06
+     - 7.857e-06
+     - -9.912e-06
    * - ``cyc_avg``
      - 0.1883
      - 0.1742
@@ -740,24 +740,24 @@ Run: make crossings at commit 47358be.
      - 0.0002088
      - 0.0003075
    * - ``ops``
-     - -0.0001946
+     - -0.0001945
      - -0.0002034
      - -0.0001983
    * - ``outn_amp_mv``
-     - 62.17
-     - 63.19
+     - 62.19
+     - 63.18
      - 65.86
    * - ``outp_amp_mv``
-     - 64.53
-     - 58.31
+     - 64.51
+     - 58.3
      - 73.18
    * - ``refclk_period_us``
      - 1000
-     - 1000
      - 999.7
+     - 1000
    * - ``ripple_mv``
-     - 1.33
-     - 3.529
+     - 1.329
+     - 3.532
      - 1.174
    * - ``settle_cycles``
      - 26
@@ -779,11 +779,9 @@ Run: make crossings at commit 47358be.
 Misses
 ------
 
-- ``regulation_gain_10k`` at ``ff_hot_passives_high``: 99.1 to 111 against at least 100 (missed)
-- ``replica_common_mode`` at ``ff_hot_low_supply``: 2.224 against at most 0.5 (missed)
-- ``replica_common_mode`` at ``ss_cold_passives_low``: 7.005 against at most 0.5 (missed)
-- ``startup_preset`` at ``ss_cold_passives_low``: 0.1456 against at least 0.17, at most 0.23 (missed)
-- ``sequencer_cells_range`` at ``ff_hot_passives_high``: 11 against at least 11.5, at most 12.5 (missed)
+- ``replica_common_mode`` at ``ff_hot_low_supply``: 2.226 against at most 0.5 (missed)
+- ``replica_common_mode`` at ``ss_cold_passives_low``: 7.006 against at most 0.5 (missed)
+- ``startup_preset`` at ``ss_cold_passives_low``: 0.1454 against at least 0.17, at most 0.23 (missed)
 
 Runs that failed
 ----------------

@@ -91,12 +91,14 @@ First review
        on the coupled nodes and 200 mV on C_rep and settles in 20 cycles
        (tune alone, tt, ideal sequencer). ``make mode-changes`` runs the
        whole filter at tt from EN at REF phases of 0, 90, 180 and 270
-       degrees (re-lock in 37, 38, 30 and 30 cycles), from the coupled nodes
-       displaced by +0.3 and -0.3 V (37 and 37), from 200 mV on C_rep (37),
+       degrees (re-lock in 30, 37, 30 and 37 cycles), from the coupled nodes
+       displaced by +0.3 and -0.3 V (36 and 38), from 200 mV on C_rep (30),
        from EN toggled off and on with the B nodes displaced by +/-0.3 V
-       (37 and 37) and across a RANGE change while tracking (30). It fails
+       (37 and 36) and across a RANGE change while tracking (30). It fails
        above 40 cycles or with a node B common mode more than 20 mV from VCM
-       at the end, and the worst was 4.6 mV (commit 8e3e2c0, schematic).
+       at the end, and the worst was 4.6 mV (commit 83d896c, schematic; on
+       commit 8e3e2c0, before the compensation change, the worst case also
+       took 38 cycles).
        The EN toggle first latched biquad 2 (design failures), so RESET
        now clamps the filter nodes too.
    * - R9
@@ -419,8 +421,8 @@ from the schematic.
        8e3e2c0)
    * - neutralisation that tracks
      - ``gm_ac`` (C7, D4)
-     - ``cell_phase_lag`` 0.62 mrad at worst at ff_hot, 0.94 mrad at the
-       ff crossing with high passives (``make crossings``)
+     - ``cell_phase_lag`` 0.62 mrad at worst at ff_hot, 0.81 mrad at the
+       ff crossing with high passives (``make crossings`` on commit 83d896c)
    * - tuning over mismatch
      - ``tune_offset``, ``filter_10k`` and ``filter_1k`` over the samples
        (C4, D2)
@@ -444,15 +446,19 @@ from the schematic.
        ``cmrr_10k_mismatch`` and ``cmrr_1k_mismatch``
      - 36.4 and 36.6 dB in sample 7 against 40 dB, missed (stretch)
    * - crossings of the operating ranges
-     - ``make crossings`` into ``doc/crossings.rst``, commit 47358be
-     - One new miss, ``regulation_gain_10k`` at 99.1 at ff, 1.9 V, 70 C
-       with high passives, listed in ``signoff/pending``. The other misses
-       are rows already open at a sign-off corner (``replica_common_mode``,
-       ``startup_preset``, ``sequencer_cells_range``). The first crossing
-       run, before the repairs above, also missed ``startup_settle`` (42
-       cycles) and ``function_1k`` (-2.01 dB at ff, 1.7 V, 70 C).
+     - ``make crossings`` into ``doc/crossings.rst``, commit 83d896c
+     - No new miss. The misses are rows already open at a sign-off corner
+       (``replica_common_mode``, ``startup_preset``). The run on commit
+       47358be had missed ``regulation_gain_10k`` (99.1 at ff, 1.9 V, 70 C
+       with high passives), mended by putting half of the compensation
+       capacitor in gate oxide (104.4 now), and ``sequencer_cells_range``
+       (11 cycles), which was the bench's clock losing its edge
+       breakpoints. The first crossing run, before the repairs above, also
+       missed ``startup_settle`` (42 cycles) and ``function_1k`` (-2.01 dB
+       at ff, 1.7 V, 70 C). ``power_10k`` reads 49.96 uW at ff, 1.9 V, 70 C
+       with high passives.
    * - mode changes
-     - ``make mode-changes`` at tt, commit 8e3e2c0 (R8)
+     - ``make mode-changes`` at tt, commit 83d896c (R8)
      - Re-lock within 38 cycles in every case, node B within 4.6 mV of VCM.
        The first run found biquad 2 latched after EN was toggled, mended
        by the RESET clamp on the filter nodes (design failures).

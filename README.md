@@ -41,10 +41,10 @@ The figures below are from the schematic (no layout exists yet), from `signoff r
 | reset_length | min 4 max 6 cycles | 5.47 | 5.31 | 5.65 |
 | thd_10k | max -40 dB | -49.3 | -48.8 | -52.9 |
 | thd_10k_mismatch | max -40 dB | -46.7 at worst (sample 10) | | |
-| phase_margin_regulation | min 55 deg | 63.6 | 71.0 | 57.3 |
-| phase_margin_common_mode | min 55 deg | 62.0 | 58.6 | 64.1 |
-| regulation_gain_10k | min 100 | 123 | 123 | 112 |
-| cell_phase_lag | min -1 max 1 mrad | 0.05 | -0.22 | 0.62 |
+| phase_margin_regulation | min 55 deg | 61.5 | 66.8 | 57.4 |
+| phase_margin_common_mode | min 55 deg | 61.9 | 58.5 | 64.1 |
+| regulation_gain_10k | min 100 | 128 | 137 | 112 |
+| cell_phase_lag | min -1 max 1 mrad | -0.04 | -0.42 | 0.62 |
 | replica_common_mode | max 0.5 % | 2.40 | 12.6 | 1.17 |
 | integrator_offset | max 0.4 mV | sigma 0.292 over 10 samples | | |
 | buffer_linearity | max -60 dB | -89.8 | -75.1 | -100.8 |
@@ -56,14 +56,14 @@ The figures below are from the schematic (no layout exists yet), from `signoff r
 | device_operating_points | max 0 | 0 | 0 | 0 |
 | sequencer_cells_range, FAST after a RANGE change | min 11.5 max 12.5 cycles | 12 | 12 | 12 |
 
-An empty cell is a row that judges only tt. The `sequencer_cells_range` figures come instead from `signoff sim signoff/tarlin.toml control_tran` on commit cffd3ec, which gave the bench a clock whose edges keep their breakpoints (the CI run of 8e3e2c0 read 11 cycles at ff_hot; see the design failures). The margins are the worst of every loop at that corner. VTUNE ends at 0.199 V at tt in the 10 kHz range, and at 0.199 to 0.209 V over the corners and both ranges. At ff_hot the noise splits into M1 41%, PMOS sources 39%, regulation amplifier pair 10% and mirror 7%, and biquad 2 gives 61% of it. The spec check took 27.0 minutes and the planted faults 3.5 minutes, and the whole `.ci/run` 30.7 minutes, on 8 cores; another job shared the machine for its first five minutes.
+An empty cell is a row that judges only tt. Two changes came after that run. Half of each regulation amplifier's dominant-pole capacitor became an inverted pfet on commit 4a494eb, so the rows `phase_margin_regulation`, `phase_margin_common_mode`, `regulation_gain_10k` and `cell_phase_lag` come from `signoff sim signoff/tarlin.toml loops gm_ac` on that commit; `filter_10k` on it at tt and ff_hot gave cutoffs within 0.01 points of the table (-0.51% and -3.52%) and the same noise, power and settling, and `startup` at tt read 31 cycles of `startup_settle` and 0.177 V of preset. The `sequencer_cells_range` figures come from `signoff sim signoff/tarlin.toml control_tran` on commit cffd3ec, which gave the bench a clock whose edges keep their breakpoints (the CI run of 8e3e2c0 read 11 cycles at ff_hot; see the design failures). The margins are the worst of every loop at that corner. VTUNE ends at 0.199 V at tt in the 10 kHz range, and at 0.199 to 0.209 V over the corners and both ranges. At ff_hot the noise splits into M1 41%, PMOS sources 39%, regulation amplifier pair 10% and mirror 7%, and biquad 2 gives 61% of it. The spec check took 27.0 minutes and the planted faults 3.5 minutes, and the whole `.ci/run` 30.7 minutes, on 8 cores; another job shared the machine for its first five minutes.
 
 The stretch rows `cmrr_10k` and `cmrr_1k` read over 200 dB at every corner, which only says that the schematic is symmetric. Over the 10 mismatch samples they read 36.4 dB (10 kHz) and 36.6 dB (1 kHz) at worst, both in sample 7, against 40 dB, so both stretch rows are missed. The stretch row `dynamic_range_10k` reads 60.3 to 61.5 dB on the model against 62 dB. Each whole-circuit bench also prints `cosim_reversals`, the count of "time reversal" lines from the Icarus shim of `d_cosim`, which appear when ngspice rejects a time point after the RTL has moved past it. They do no harm, because the RTL moves only at its clock and reset edges. Any other error line fails the run.
 
 Two runs lie outside CI, because they take long and judge cases that no row of the specification names:
 
-- `make mode-changes` runs the whole filter at tt from EN at four REF phases, from displaced coupled nodes, from 200 mV on C_rep, from EN toggled off and on, and across a RANGE change while tracking. It fails if VTUNE takes more than 40 cycles to re-lock or a node B common mode ends more than 20 mV from VCM. On commit 8e3e2c0 the worst case re-locked in 38 cycles and node B ended 4.6 mV from VCM (schematic); the design review gives each case.
-- `make crossings` runs each block's shortest bench once at the crossings of the operating ranges that the sign-off corners leave out (ff at 1.7 V, and the passives against the transistors), one `signoff sim` a corner, and writes `doc/crossings.rst` from what `signoff sim` printed. On commit 47358be (the circuit of 8e3e2c0) it took about 30 minutes with three jobs, beside other runs. Its one new miss is `regulation_gain_10k` at 99.1 at ff, 1.9 V and 70 C with high passives, listed in `signoff/pending`; its other misses are rows that already miss at a sign-off corner.
+- `make mode-changes` runs the whole filter at tt from EN at four REF phases, from displaced coupled nodes, from 200 mV on C_rep, from EN toggled off and on, and across a RANGE change while tracking. It fails if VTUNE takes more than 40 cycles to re-lock or a node B common mode ends more than 20 mV from VCM. On commit 83d896c the worst case re-locked in 38 cycles and node B ended 4.6 mV from VCM (schematic); the design review gives each case.
+- `make crossings` runs each block's shortest bench once at the crossings of the operating ranges that the sign-off corners leave out (ff at 1.7 V, and the passives against the transistors), one `signoff sim` a corner, and writes `doc/crossings.rst` from what `signoff sim` printed. On commit 83d896c it took about 17 minutes with four jobs, beside the mode changes. Its misses are rows that already miss at a sign-off corner (`replica_common_mode` at both ff and ss crossings, `startup_preset` at ss with low passives). The run on commit 47358be had also missed `regulation_gain_10k` (99.1 at ff, 1.9 V, 70 C with high passives, now 104.4 with half of the compensation capacitor in gate oxide) and `sequencer_cells_range` (a bench clock that lost its edge breakpoints; design failures).
 
 The response of the filter copy held at the VTUNE that each tt run ended on, and VTUNE from EN, which shows RESET with VTUNE at its preset, FAST for 12 cycles and then tracking (`make run` on commit 1aae7fa):
 
@@ -77,7 +77,7 @@ The response of the filter copy held at the VTUNE that each tt run ended on, and
 
 ## Known limits of this cut
 
-- **Thin margins.** `settle_10k` and `startup_settle` read 38 cycles against 40 at tt, and the worst mode change 38. Settling is set by the end of FAST, where VTUNE overshoots by about 1% on its way back, right on the settling band, so equivalent circuits of the 10 kHz range count 30 or 37 to 38 cycles at tt (`startup` on commits d49ce29 and c0ee501, which differ only in a device that is off at 10 kHz, and the CI run of 8e3e2c0; design failures). `noise_10k` reads 146.5 uV against 150 uV at ff_hot, and `cutoff_1k_mismatch` +4.41% in sample 4.
+- **Thin margins.** `settle_10k` and `startup_settle` read 38 cycles against 40 at tt, and the worst mode change 38. Settling is set by the end of FAST, where VTUNE overshoots by about 1% on its way back, right on the settling band, so equivalent circuits of the 10 kHz range count 30 or 37 to 38 cycles at tt (`startup` on commits d49ce29 and c0ee501, which differ only in a device that is off at 10 kHz, and the CI run of 8e3e2c0; design failures). `noise_10k` reads 146.5 uV against 150 uV at ff_hot, and `cutoff_1k_mismatch` +4.41% in sample 4. `power_10k` reads 49.96 uW against 50 uW at ff, 1.9 V and 70 C with high passives, outside the sign-off corners (`make crossings` on commit 83d896c).
 - **Lock drift over corners.** The error integrator's own offset grows by about 0.5 mV from tt to ff_hot, because its mirror diode and its pairs see unequal drain voltages, and it moves the lock about 2.5% lower at ff_hot in both ranges. The slower 1 kHz sense restore made that offset weigh the same in both ranges (it had cost 6.6% at 1 kHz).
 - **Start-up from the supply ramp.** At ss_cold the preset is still rising when the ramp ends (`startup_preset` 0.150 V). Settling from the ramp is within 40 cycles at every corner.
 - **Replica common mode.** The restore pair's unequal drain voltages leave 1 mV at the replica input at ss_cold, which its DC gain turns into 40 mV of output offset, and `replica_common_mode` reads 12.6% there. Cascodes on the pair met the row at every corner but widened the 1 kHz lock spread over mismatch, so they are not in. The detectors average OUTP and OUTN, so this moves the lock only in second order.
