@@ -254,17 +254,17 @@ XM146 VTUNE short preset VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 p
 
 * REPLICA CAPACITOR
 XC15 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=55.72 L=55.72 $ C_rep unit, floating, sized so that the whole circuit centres the cutoff at tt
-* Bank units are 13% larger than the main unit, because the fixed parasitics do not scale
+* Bank units are 12% larger than the main unit, because the fixed parasitics do not scale
 * with the bank. Their size centres the 1 kHz cutoff between its corners in the whole circuit.
-XC16 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
-XC17 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
-XC18 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
-XC19 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
-XC20 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
-XC21 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
-XC22 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
-XC23 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
-XC24 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.35 L=59.35 $ C_rep bank unit, 1 kHz range
+XC16 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.07 L=59.07 $ C_rep bank unit, 1 kHz range
+XC17 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.07 L=59.07 $ C_rep bank unit, 1 kHz range
+XC18 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.07 L=59.07 $ C_rep bank unit, 1 kHz range
+XC19 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.07 L=59.07 $ C_rep bank unit, 1 kHz range
+XC20 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.07 L=59.07 $ C_rep bank unit, 1 kHz range
+XC21 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.07 L=59.07 $ C_rep bank unit, 1 kHz range
+XC22 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.07 L=59.07 $ C_rep bank unit, 1 kHz range
+XC23 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.07 L=59.07 $ C_rep bank unit, 1 kHz range
+XC24 bank_p bank_n sky130_fd_pr__cap_mim_m3_1 W=59.07 L=59.07 $ C_rep bank unit, 1 kHz range
 XM147 OUTP RNG_B bank_p VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bank switch, under 2 kOhm
 XM148 OUTP RNG bank_p VDD sky130_fd_pr__pfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bank switch, under 2 kOhm
 XM149 OUTN RNG_B bank_n VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bank switch, under 2 kOhm

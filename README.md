@@ -103,7 +103,7 @@ The Verilog-A model (`model/`, compiled by `make model` with OpenVAF into `build
 
 ## Tuning
 
-At lock the replica integrator's output amplitude equals its input amplitude, so gm / (w_ref C_rep) = 2 with C_rep per side, and every filter capacitor is a fixed ratio of C_rep. The sequencer asserts RESET for 5 REF cycles after reset or a RANGE change (C_rep shorted, the tune block's coupled nodes and the filter's nodes clamped to VCM, VTUNE held at a 0.20 V preset), then FAST for 12 cycles, then tracks. RANGE switches nine more capacitor units into every filter node and into the replica. The replica's bank units are 13% larger than its main unit, because its fixed parasitics do not scale with the bank, so that VTUNE is about the same in both ranges.
+At lock the replica integrator's output amplitude equals its input amplitude, so gm / (w_ref C_rep) = 2 with C_rep per side, and every filter capacitor is a fixed ratio of C_rep. The sequencer asserts RESET for 5 REF cycles after reset or a RANGE change (C_rep shorted, the tune block's coupled nodes and the filter's nodes clamped to VCM, VTUNE held at a 0.20 V preset), then FAST for 12 cycles, then tracks. RANGE switches nine more capacitor units into every filter node and into the replica. The replica's bank units are 12% larger than its main unit, because its fixed parasitics do not scale with the bank, so that VTUNE is about the same in both ranges.
 
 ## Blocks
 
