@@ -12,7 +12,7 @@ run here. Each row's verdict at a corner is the one that ``signoff sim``
 printed for it.
 
 
-Run: make crossings at commit 83d896c.
+Run: make crossings at commit 0bc5bec.
 
 .. list-table::
    :header-rows: 1
@@ -56,14 +56,14 @@ Run: make crossings at commit 83d896c.
      - 0.1218
    * - ``startup_preset``
      - at least 0.17, at most 0.23
-     - 0.2134
+     - 0.2133
      - 0.1454 (missed)
      - 0.2235
    * - ``reset_length``
      - at least 4, at most 6
-     - 5.682
-     - 5.513
-     - 5.423
+     - 5.684
+     - 5.533
+     - 5.43
    * - ``device_operating_points``
      - at most 0
      - 0
@@ -86,34 +86,34 @@ Run: make crossings at commit 83d896c.
      - 12
    * - ``function_10k_typical``
      - at least -2, at most 2
-     - -1.21
-     - -0.2407
-     - -0.2289
+     - -1.211
+     - -0.2456
+     - -0.2291
    * - ``function_10k``
      - at least -2, at most 2
-     - -1.21
-     - -0.2407
-     - -0.2289
+     - -1.211
+     - -0.2456
+     - -0.2291
    * - ``function_1k_typical``
      - at least -2, at most 2
-     - -1.101
-     - 0.2908
-     - -0.7932
+     - -1.323
+     - 0.0531
+     - -1.023
    * - ``function_1k``
      - at least -2, at most 2
-     - -1.101
-     - 0.2908
-     - -0.7932
+     - -1.323
+     - 0.0531
+     - -1.023
    * - ``cutoff_10k``
      - at least -5, at most 5
-     - -4.332
-     - -0.559
-     - -0.7476
+     - -4.339
+     - -0.5477
+     - -0.7504
    * - ``cutoff_1k``
      - at least -5, at most 5
-     - -2.025
-     - 2.589
-     - -1.272
+     - -2.776
+     - 1.769
+     - -2.022
    * - ``magnitude_10k``
      - at most 0.5
      - 0.1989
@@ -121,19 +121,19 @@ Run: make crossings at commit 83d896c.
      - 0.093
    * - ``magnitude_1k``
      - at most 0.5
-     - 0.2007
-     - 0.0661
-     - 0.089
+     - 0.204
+     - 0.0665
+     - 0.0922
    * - ``group_delay_10k``
      - at most 5
-     - 0.9719
-     - 0.7467
-     - 0.9988
+     - 0.9718
+     - 0.7468
+     - 0.999
    * - ``group_delay_1k``
      - at most 5
-     - 0.6229
-     - 0.6936
-     - 0.5848
+     - 0.6205
+     - 0.6962
+     - 0.5815
    * - ``noise_10k``
      - at most 150
      - 146.3
@@ -146,9 +146,9 @@ Run: make crossings at commit 83d896c.
      - 49.96
    * - ``power_1k``
      - at most 50
-     - 36.63
-     - 34.27
-     - 49.79
+     - 36.44
+     - 34.09
+     - 49.47
    * - ``settle_10k``
      - at most 40
      - 34
@@ -177,18 +177,18 @@ Run: make crossings at commit 83d896c.
    * - ``startup_common_mode``
      - at most 20
      - 8.96
-     - 10.24
+     - 10.25
      - 7.35
    * - ``cmrr_10k`` (stretch)
      - at least 40
-     - 212.7
-     - 233.9
-     - 222.1
+     - 227.1
+     - 222.4
+     - 230.9
    * - ``cmrr_1k`` (stretch)
      - at least 40
-     - 216.8
-     - 230.8
-     - 247.8
+     - 245.7
+     - 230.3
+     - 214.1
 
 ``cm_loop`` has no row. Its run printed:
 
@@ -686,95 +686,95 @@ Run: make crossings at commit 83d896c.
    * - ``clk_a``
      - 0.06891
      - 0.0689
-     - 0.06893
+     - 0.06892
    * - ``clk_b``
-     - 0.07392
+     - 0.07391
      - 0.0739
      - 0.07393
    * - ``cm_share_pct``
-     - 1.694
-     - 3.914
-     - 4.928
+     - 1.753
+     - 3.803
+     - 4.945
    * - ``cmc``
-     - 4.571e-06
-     - -9.368e-06
-     - 1.539e-05
+     - 4.718e-06
+     - -9.112e-06
+     - 1.544e-05
    * - ``cms``
-     - -3.565e-06
-     - 7.857e-06
-     - -9.912e-06
+     - -3.707e-06
+     - 7.631e-06
+     - -9.959e-06
    * - ``cyc_avg``
      - 0.1883
      - 0.1742
      - 0.2048
    * - ``idd``
-     - -2.585e-06
-     - -2.379e-06
-     - -3.192e-06
+     - -2.57e-06
+     - -2.366e-06
+     - -3.173e-06
    * - ``idd_ua``
-     - 2.585
-     - 2.379
-     - 3.192
+     - 2.57
+     - 2.366
+     - 3.173
    * - ``inc``
      - 0.0001743
-     - 0.0001963
+     - 0.0001964
      - 0.000164
    * - ``input_amp_mv``
-     - 68.44
-     - 62.48
+     - 68.45
+     - 62.5
      - 74.3
    * - ``ins``
      - 0.0002945
-     - 0.000243
+     - 0.0002431
      - 0.0003333
    * - ``onc``
-     - -0.0002481
-     - -0.0002276
-     - -0.0002767
+     - -0.0002479
+     - -0.0002273
+     - -0.0002766
    * - ``ons``
-     - 0.0001874
-     - 0.0002191
-     - 0.0001785
+     - 0.0001878
+     - 0.0002192
+     - 0.000179
    * - ``opc``
      - 0.0002573
-     - 0.0002088
-     - 0.0003075
+     - 0.000209
+     - 0.0003074
    * - ``ops``
-     - -0.0001945
-     - -0.0002034
-     - -0.0001983
+     - -0.0001952
+     - -0.000204
+     - -0.0001989
    * - ``outn_amp_mv``
      - 62.19
-     - 63.18
-     - 65.86
+     - 63.16
+     - 65.88
    * - ``outp_amp_mv``
-     - 64.51
-     - 58.3
-     - 73.18
+     - 64.59
+     - 58.42
+     - 73.23
    * - ``refclk_period_us``
      - 1000
-     - 999.7
      - 1000
+     - 1001
    * - ``ripple_mv``
-     - 1.329
-     - 3.532
+     - 1.325
+     - 3.534
      - 1.174
    * - ``settle_cycles``
      - 26
      - 27
      - 27
    * - ``vt_max``
-     - 0.2031
-     - 0.162
-     - 0.2624
+     - 0.2015
+     - 0.1607
+     - 0.2602
    * - ``vt_min``
-     - 0.2018
-     - 0.1584
-     - 0.2612
+     - 0.2002
+     - 0.1571
+     - 0.2591
    * - ``vtune``
-     - 0.2025
-     - 0.1604
-     - 0.2619
+     - 0.2009
+     - 0.159
+     - 0.2597
 
 Misses
 ------

@@ -91,14 +91,15 @@ First review
        on the coupled nodes and 200 mV on C_rep and settles in 20 cycles
        (tune alone, tt, ideal sequencer). ``make mode-changes`` runs the
        whole filter at tt from EN at REF phases of 0, 90, 180 and 270
-       degrees (re-lock in 30, 37, 30 and 37 cycles), from the coupled nodes
-       displaced by +0.3 and -0.3 V (36 and 38), from 200 mV on C_rep (30),
+       degrees (re-lock in 38, 30, 38 and 30 cycles), from the coupled nodes
+       displaced by +0.3 and -0.3 V (36 and 31), from 200 mV on C_rep (37),
        from EN toggled off and on with the B nodes displaced by +/-0.3 V
-       (37 and 36) and across a RANGE change while tracking (30). It fails
+       (37 and 36) and across a RANGE change while tracking (29). It fails
        above 40 cycles or with a node B common mode more than 20 mV from VCM
-       at the end, and the worst was 4.6 mV (commit 83d896c, schematic; on
-       commit 8e3e2c0, before the compensation change, the worst case also
-       took 38 cycles).
+       at the end, and the worst was 4.6 mV (commit 0bc5bec, schematic). The
+       counts move by up to 8 cycles between equivalent circuits, because
+       the end of FAST overshoots onto the settling band (on commits 8e3e2c0
+       and 83d896c the worst case also took 38 cycles).
        The EN toggle first latched biquad 2 (design failures), so RESET
        now clamps the filter nodes too.
    * - R9
@@ -222,10 +223,12 @@ were rerun bench by bench.
        replica input. The restore chain on REPLICA_IN, which rectified the
        swing into 3 to 6 mV between the replica inputs, is a differential
        pair now, and the restore bias comes from NB units. The phase cutoff
-       reads -0.52, +1.09 and -3.51% at 10 kHz and +1.37, +2.77 and -1.90%
-       at 1 kHz at tt, ss_cold and ff_hot, and -2.82 to +0.46% (10 kHz)
-       and -2.51 to +4.41% (1 kHz) over the 10 mismatch samples, from
-       the clean-clone CI run of commit 8e3e2c0 (schematic).
+       reads -0.51, +1.08 and -3.52% at 10 kHz at tt, ss_cold and ff_hot,
+       and -3.33 to +2.13% over the 10 mismatch samples, in the clean-clone
+       CI run of commit a802516; at 1 kHz it reads +0.54, +1.94 and -2.62%,
+       and -4.15 to +4.28% over the samples, from ``signoff sim ...
+       filter_1k`` on commit 0bc5bec, which centred the 1 kHz lock after
+       that CI run read +5.14% in sample 1 (schematic).
      - Rows ``cutoff_10k``, ``cutoff_1k``, ``cutoff_10k_mismatch``
        and ``cutoff_1k_mismatch``, all met.
    * - C5
@@ -235,7 +238,7 @@ were rerun bench by bench.
      - The window is one whole period of the 2 kHz tone from cycle 40
        after EN, after lock, with tuning live. H2 to H5 and the REF spur
        are printed apart.
-     - Rows ``thd_10k`` and ``thd_10k_mismatch``. It reads -49.3, -48.8 and -52.9 dB at tt, ss_cold and ff_hot, and -46.7 dB in the worst mismatch sample, in the clean-clone CI run of commit 8e3e2c0 (schematic).
+     - Rows ``thd_10k`` and ``thd_10k_mismatch``. It reads -49.3, -48.8 and -52.9 dB at tt, ss_cold and ff_hot, and -45.9 dB in the worst mismatch sample, in the clean-clone CI run of commit a802516 (schematic).
    * - C6
      - Regulation amplifier mirrors and unsaturated PMOS sources set the
        noise (210 uV at tt against 150 uV).
@@ -283,7 +286,7 @@ size. Its figures are from the schematic at commit a0c84ba.
      - VCM is referred to an nfet_01v8_lvt threshold in the bias block
        (VT + VTUNE + VM, VM near 0.15 V). The amplifier mirror is degenerated, the pair is larger and the PMOS sources have four times the flicker area, re-compensated with a 4 pF mirror pole. The design failures list the attempts.
      - Row ``noise_10k`` at every corner and the split by device group
-       printed by ``filter_10k``. It reads 130.5 uV at tt, 119.0 uV at ss_cold and 146.5 uV at ff_hot in the clean-clone CI run of commit 8e3e2c0 (schematic).
+       printed by ``filter_10k``. It reads 130.5 uV at tt, 119.0 uV at ss_cold and 146.5 uV at ff_hot in the clean-clone CI run of commit a802516 (schematic).
    * - D2
      - The cutoff spread from -15.2% to +3.4% (10 kHz) over the mismatch
        samples. The replica's output offset on its 29 MOhm loss chain
@@ -292,7 +295,7 @@ size. Its figures are from the schematic at commit a0c84ba.
      - serious
      - Not mended yet. A servo on the replica's output DC, tried and reverted, took the 10 kHz phase cutoff to -3.4 to +1.9% but broke the startup rows (design failures).
      - Rows ``cutoff_10k_mismatch`` and ``cutoff_1k_mismatch``, and
-       ``tune_offset``, which prints each term's share. On the final circuit the 10 samples spread -2.82 to +0.46% (10 kHz) and -2.51 to +4.41% (1 kHz) in the clean-clone CI run of commit 8e3e2c0, met with little margin at 1 kHz. ``tune_offset`` prints each term: over the 10 samples at tt the amplitude offset has a sigma of 0.64 mV at 52 mV of detector swing (lock sigma 1.2%), and the terms have sigmas of 0.85 mV (detector drops), 0.26 mV (restores), 0.29 mV (replica amplifier), 0.31 mV (replica output offset, up to 111 mV) and 0.36 mV (integrator), from ``signoff sim signoff/tarlin.toml tune_offset --corner tt --samples 10`` at commit f65b5aa.
+       ``tune_offset``, which prints each term's share. On the final circuit the 10 samples spread -3.33 to +2.13% at 10 kHz (clean-clone CI run of commit a802516) and -4.15 to +4.28% at 1 kHz (``filter_1k`` on commit 0bc5bec), met with little margin at 1 kHz, where the samples have a standard deviation near 3.0%. ``tune_offset`` prints each term: over the 10 samples at tt the amplitude offset has a sigma of 0.64 mV at 52 mV of detector swing (lock sigma 1.2%), and the terms have sigmas of 0.85 mV (detector drops), 0.26 mV (restores), 0.29 mV (replica amplifier), 0.31 mV (replica output offset, up to 111 mV) and 0.36 mV (integrator), from ``signoff sim signoff/tarlin.toml tune_offset --corner tt --samples 10`` at commit f65b5aa.
    * - D3
      - ``loops`` broke one detector gate while the reference pair closed
        the loop through the shared tail, so its 167 to 178 degrees were not
@@ -413,40 +416,43 @@ from the schematic.
      - result
    * - THD after lock, with H2 to H5 and the REF spur apart
      - ``thd_10k`` at every corner and sample (C5, D7)
-     - -48.8 dB at worst at ss_cold and -46.7 dB in the worst sample (CI
-       run of commit 8e3e2c0)
+     - -48.8 dB at worst at ss_cold and -45.9 dB in the worst sample (CI
+       run of commit a802516)
    * - noise at ff_hot at the settled VTUNE, split by device group
      - ``filter_10k`` (C6, D1, E2)
      - 146.5 uV at ff_hot, M1 41% and PMOS sources 39% (CI run of commit
-       8e3e2c0)
+       a802516)
    * - neutralisation that tracks
      - ``gm_ac`` (C7, D4)
      - ``cell_phase_lag`` 0.62 mrad at worst at ff_hot, 0.81 mrad at the
-       ff crossing with high passives (``make crossings`` on commit 83d896c)
+       ff crossing with high passives (``make crossings`` on commit 0bc5bec)
    * - tuning over mismatch
      - ``tune_offset``, ``filter_10k`` and ``filter_1k`` over the samples
        (C4, D2)
-     - ``integrator_offset`` sigma 0.292 mV, cutoff -2.82 to +0.46%
-       (10 kHz) and -2.51 to +4.41% (1 kHz) (CI run of commit 8e3e2c0)
+     - ``integrator_offset`` sigma 0.248 mV and cutoff -3.33 to +2.13%
+       (10 kHz) in the CI run of commit a802516; cutoff -4.15 to +4.28%
+       (1 kHz) from ``filter_1k`` on commit 0bc5bec
    * - 1 kHz lock over corners
      - scratch copies of ``tune_lock`` and ``tune_lock_1k`` with the error
        integrator made ideal, then ``filter_1k`` at every corner
      - The integrator's offset drift cost 5.6% of the 6.6% drop, doubled
        at 1 kHz by a slow sense restore (design failures). With the
-       restore halved, ``cutoff_1k`` reads +1.37, +2.77 and -1.90% (CI run
-       of commit 8e3e2c0).
+       restore halved and the replica bank recentred, ``cutoff_1k`` reads
+       +0.54, +1.94 and -2.62% (``filter_1k`` on commit 0bc5bec).
    * - start-up from the supply ramp
      - ``startup`` at every corner (R7)
      - The error integrator's mirror started FAST below its operating
        point and VTUNE was kicked to 0.4 V. With the gear on from RESET in
-       the 10 kHz range, ``startup_settle`` reads 38, 30 and 34 cycles (CI
-       run of commit 8e3e2c0).
+       the 10 kHz range, ``startup_settle`` reads 31, 30 and 34 cycles (CI
+       run of commit a802516; 38 at tt in that of 8e3e2c0).
    * - CMRR over mismatch
      - ``filter_10k`` and ``filter_1k`` over the samples, stretch rows
        ``cmrr_10k_mismatch`` and ``cmrr_1k_mismatch``
-     - 36.4 and 36.6 dB in sample 7 against 40 dB, missed (stretch)
+     - 37.3 dB (10 kHz, CI run of commit a802516) and 37.3 dB (1 kHz,
+       ``filter_1k`` on commit 0bc5bec), both in sample 2, against 40 dB,
+       missed (stretch)
    * - crossings of the operating ranges
-     - ``make crossings`` into ``doc/crossings.rst``, commit 83d896c
+     - ``make crossings`` into ``doc/crossings.rst``, commit 0bc5bec
      - No new miss. The misses are rows already open at a sign-off corner
        (``replica_common_mode``, ``startup_preset``). The run on commit
        47358be had missed ``regulation_gain_10k`` (99.1 at ff, 1.9 V, 70 C
@@ -458,7 +464,7 @@ from the schematic.
        at ff, 1.7 V, 70 C). ``power_10k`` reads 49.96 uW at ff, 1.9 V, 70 C
        with high passives.
    * - mode changes
-     - ``make mode-changes`` at tt, commit 83d896c (R8)
+     - ``make mode-changes`` at tt, commit 0bc5bec (R8)
      - Re-lock within 38 cycles in every case, node B within 4.6 mV of VCM.
        The first run found biquad 2 latched after EN was toggled, mended
        by the RESET clamp on the filter nodes (design failures).
