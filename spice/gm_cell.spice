@@ -57,8 +57,8 @@ XMZP GP VDD ZP VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 p
 XCDP DP VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF
 * The dominant pole is half MIM and half inverted gate oxide, which does not follow the MIM
 * corner. All MIM, the 10 kHz loop gain fell to 99 at high MIM, ff and 70 C.
-XCCP ZP VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 $ dominant pole, MIM half
-XCCPM VDD ZP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ oxide half, at least 1.05 V of VSG keeps it inverted
+XCCP ZP VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 $ dominant pole, MIM half: half the area of the all-MIM W 9.75
+XCCPM VDD ZP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ oxide half: 12 um2 puts the loop unity at 683 kHz at tt (651 all MIM), and at least 1.05 V of VSG keeps it inverted
 
 * REGULATION AMPLIFIER N
 XMTN1 TN PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PB unit, four give 0.4 uA for the pair's gm
@@ -87,8 +87,8 @@ XMZN GN VDD ZN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 ad=0.1218 as=0.1218 p
 XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF
 * The dominant pole is half MIM and half inverted gate oxide, which does not follow the MIM
 * corner. All MIM, the 10 kHz loop gain fell to 99 at high MIM, ff and 70 C.
-XCCN ZN VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 $ dominant pole, MIM half
-XCCNM VDD ZN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ oxide half, at least 1.05 V of VSG keeps it inverted
+XCCN ZN VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 $ dominant pole, MIM half: half the area of the all-MIM W 9.75
+XCCNM VDD ZN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ oxide half: 12 um2 puts the loop unity at 683 kHz at tt (651 all MIM), and at least 1.05 V of VSG keeps it inverted
 
 * PMOS SOURCES
 XMSP1 SP VBP MSP_1 VDD sky130_fd_pr__pfet_01v8 W=8 L=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 0.4 keeps VBP above VTUNE 0.3 V at ss_cold, L 20 as two for flicker area

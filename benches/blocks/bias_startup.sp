@@ -11,6 +11,8 @@ Xdut ibias en vtune vcm rst_n pb pc nb vdd 0 bias
 
 * LOADS
 * one measured unit of each kind, plus gate area for the rest of the chip
+* Eload holds the measured units' drains at VDD/2, a fixed mid-rail point for the line check; it stands
+* in for the cells' nodes, and the whole-circuit benches run the bias block with the cells.
 Eload ld 0 vdd 0 0.5
 Xls pls pb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlc plc pc pls vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -21,7 +21,8 @@ Cw_rngb rngb 0 30f
 
 * INPUT THROUGH 20 kOhm A SIDE
 * The sources and the load's output hold sit on a follower of VCM, so that the VCM line
-* carries no signal current.
+* carries no signal current. The follower is the external driver's DC level, not one of
+* our blocks; the whole-circuit benches drive the filter from its pins.
 Ecm cm 0 vcm 0 1
 Vtune vtune 0 0.2
 Vsp sp cm dc 0 ac 0.5

@@ -20,6 +20,8 @@ Cw_nb nb 0 50f
 .subckt rig_b1 vdd vtune bp bn sp sn
 Xbias vdd vtune vcm pb pc nb rig_bias
 * The held outputs sit on a follower of VCM, so that the VCM line carries no cell current.
+* The follower stands in for the neighbouring nodes and their own common-mode loops, so that
+* one loop is seen alone; the loops bench measures every loop in the whole circuit.
 Eo o 0 vcm 0 1
 Xforward vcm vcm bp bn vtune vbpb pb pc vdd 0 gm_cell
 Xcontrol vcm vcm sp sn vcm vtune vbpb pb pc nb vdd 0 cm_control
