@@ -17,28 +17,28 @@ Every block is hand-written SPICE on the PDK's nfet_01v8, nfet_01v8_lvt, pfet_01
 
 ## Results
 
-The figures below are from the schematic (no layout exists yet). Except where marked, they come from `signoff run signoff/tarlin.toml` in the clean-clone `.ci/run` of commit a802516 (empty HOME, 8 cores). That run ended SIGNOFF FAIL on one row, `cutoff_1k_mismatch` at +5.14% in sample 1, and otherwise failed exactly the `tarlin:spec` rows in `signoff/pending`. Commit 0bc5bec then centred the 1 kHz lock (design failures), so the rows marked (a) come from `signoff sim signoff/tarlin.toml filter_1k` on that commit, at tt with the 10 samples and at ss_cold and ff_hot. Several met rows have thin margins (see the known limits below).
+The figures below are from the schematic (no layout exists yet), from `signoff run signoff/tarlin.toml` in the clean-clone `.ci/run` of commit def06db (empty HOME, 8 cores), which ended SIGNOFF OPEN. The rows that it failed are exactly the `tarlin:spec` rows in `signoff/pending`, each with its reason. Later commits changed only comments and documents. Several met rows have thin margins (see the known limits below).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_10k | min -2 max 2 dB | -0.07 | 0.31 | -0.94 |
-| function_1k (a) | min -2 max 2 dB | -0.25 | 0.18 | -1.26 |
+| function_10k | min -2 max 2 dB | -0.08 | 0.30 | -0.95 |
+| function_1k | min -2 max 2 dB | -0.25 | 0.18 | -1.26 |
 | cutoff_10k | min -5 max 5 % | -0.51 | 1.08 | -3.52 |
-| cutoff_1k (a) | min -5 max 5 % | 0.54 | 1.94 | -2.62 |
-| cutoff_10k_mismatch | min -5 max 5 % | -3.33 (sample 10) to +2.13 (sample 1) | | |
-| cutoff_1k_mismatch (a) | min -5 max 5 % | -4.15 (sample 10) to +4.28 (sample 1) | | |
+| cutoff_1k | min -5 max 5 % | 0.54 | 1.94 | -2.62 |
+| cutoff_10k_mismatch | min -5 max 5 % | -3.32 (sample 10) to +2.13 (sample 1) | | |
+| cutoff_1k_mismatch | min -5 max 5 % | -4.15 (sample 10) to +4.28 (sample 1) | | |
 | magnitude_10k | max 0.5 dB | 0.088 | | |
-| magnitude_1k (a) | max 0.5 dB | 0.088 | | |
+| magnitude_1k | max 0.5 dB | 0.088 | | |
 | group_delay_10k | max 5 % | 0.61 | 1.47 | 0.98 |
-| group_delay_1k (a) | max 5 % | 0.64 | 0.66 | 0.62 |
+| group_delay_1k | max 5 % | 0.64 | 0.66 | 0.62 |
 | group_delay_10k_mismatch | max 5 % | 1.33 at worst (sample 4) | | |
-| group_delay_1k_mismatch (a) | max 5 % | 1.34 at worst (sample 4) | | |
+| group_delay_1k_mismatch | max 5 % | 1.34 at worst (sample 4) | | |
 | noise_10k | max 150 uV | 130.5 | 119.0 | 146.5 |
 | power_10k | max 50 uW | 41.4 | | |
-| power_1k (a) | max 50 uW | 40.7 | | |
+| power_1k | max 50 uW | 40.7 | | |
 | settle_10k | max 40 cycles | 38 | 28 | 34 |
-| settle_1k (a) | max 40 cycles | 30 | 33 | 31 |
-| reset_length | min 4 max 6 cycles | 5.47 | 5.29 | 5.65 |
+| settle_1k | max 40 cycles | 30 | 33 | 31 |
+| reset_length | min 4 max 6 cycles | 5.48 | 5.30 | 5.64 |
 | thd_10k | max -40 dB | -49.3 | -48.8 | -52.9 |
 | thd_10k_mismatch | max -40 dB | -45.9 at worst (sample 7) | | |
 | phase_margin_regulation | min 55 deg | 61.5 | 66.8 | 57.4 |
@@ -56,9 +56,9 @@ The figures below are from the schematic (no layout exists yet). Except where ma
 | device_operating_points | max 0 | 0 | 0 | 0 |
 | sequencer_cells_range, FAST after a RANGE change | min 11.5 max 12.5 cycles | 12 | 12 | 12 |
 
-An empty cell is a row that judges only tt. The margins are the worst of every loop at that corner. VTUNE ends at 0.199 V at tt in the 10 kHz range, and at 0.199 to 0.209 V over the corners and both ranges. At ff_hot the noise splits into M1 41%, PMOS sources 39%, regulation amplifier pair 10% and mirror 7%, and biquad 2 gives 61% of it. In that CI run the spec check took 25.5 minutes, the planted faults 3.0 minutes and the whole `.ci/run` 28.6 minutes, on 8 cores. Its mismatch samples are new draws against earlier runs: the two pfets that commit 4a494eb added to every gm cell shift the order of the kit's mismatch draws, so each sample after them draws anew (the 10 kHz spread went from -2.82 to +0.46% on commit 8e3e2c0 to -3.33 to +2.13%).
+An empty cell is a row that judges only tt. The margins are the worst of every loop at that corner. VTUNE ends at 0.199 V at tt in both ranges, and at 0.199 to 0.209 V over the corners and both ranges. At ff_hot the noise splits into M1 41%, PMOS sources 39%, regulation amplifier pair 10% and mirror 7%, and biquad 2 gives 61% of it. In that run the spec check took 16.6 minutes, the planted faults 2.6 minutes and the whole `.ci/run` 19.3 minutes, on 8 cores with the machine otherwise idle (28.6 minutes for the run of a802516 the hour before, also alone; the cause of the difference was not looked into). Its mismatch samples are new draws against runs before commit 4a494eb: the two pfets that it added to every gm cell shift the order of the kit's mismatch draws, so each sample after them draws anew (the 10 kHz spread went from -2.82 to +0.46% on commit 8e3e2c0 to -3.32 to +2.13%). The clean-clone run of a802516 on those new draws missed `cutoff_1k_mismatch` at +5.14% in sample 1, before commit 0bc5bec centred the 1 kHz lock (design failures).
 
-The stretch rows `cmrr_10k` and `cmrr_1k` read over 200 dB at every corner, which only says that the schematic is symmetric. Over the 10 mismatch samples they read 37.3 dB (10 kHz, CI run of a802516) and 37.3 dB (1 kHz, (a)) at worst, both in sample 2, against 40 dB, so both stretch rows are missed. The stretch row `dynamic_range_10k` reads 60.3 to 61.5 dB on the model against 62 dB. Each whole-circuit bench also prints `cosim_reversals`, the count of "time reversal" lines from the Icarus shim of `d_cosim`, which appear when ngspice rejects a time point after the RTL has moved past it. They do no harm, because the RTL moves only at its clock and reset edges. Any other error line fails the run.
+The stretch rows `cmrr_10k` and `cmrr_1k` read over 200 dB at every corner, which only says that the schematic is symmetric. Over the 10 mismatch samples they read 37.3 dB (10 kHz) and 37.3 dB (1 kHz) at worst, both in sample 2, against 40 dB, so both stretch rows are missed. The stretch row `dynamic_range_10k` reads 60.3 to 61.5 dB on the model against 62 dB. Each whole-circuit bench also prints `cosim_reversals`, the count of "time reversal" lines from the Icarus shim of `d_cosim`, which appear when ngspice rejects a time point after the RTL has moved past it. They do no harm, because the RTL moves only at its clock and reset edges. Any other error line fails the run.
 
 Two runs lie outside CI, because they take long and judge cases that no row of the specification names:
 
@@ -77,7 +77,7 @@ The response of the filter copy held at the VTUNE that each tt run ended on, and
 
 ## Known limits of this cut
 
-- **Thin margins.** `settle_10k` reads 38 cycles against 40 at tt, `startup_settle` 31 there (38 in the CI run of 8e3e2c0), and the worst mode change 38. Settling is set by the end of FAST, where VTUNE overshoots by about 1% on its way back, right on the settling band, so equivalent circuits of the 10 kHz range count 30 or 37 to 38 cycles at tt (`startup` on commits d49ce29 and c0ee501, which differ only in a device that is off at 10 kHz, and the CI run of 8e3e2c0; design failures). `noise_10k` reads 146.5 uV against 150 uV at ff_hot. The 1 kHz lock spreads over the mismatch samples with a standard deviation near 3.0% (1.7% at 10 kHz), so `cutoff_1k_mismatch` reads -4.15 to +4.28% (a) and read +5.14% in the CI run of a802516, before the centring; a new draw of the samples can miss it. Outside the sign-off corners, `power_10k` reads 49.96 uW against 50 uW at ff, 1.9 V and 70 C with high passives, and `cutoff_10k` -4.34% at ff, 1.7 V and 70 C (`make crossings` on commit 0bc5bec).
+- **Thin margins.** `settle_10k` reads 38 cycles against 40 at tt, `startup_settle` 31 there (38 in the CI run of 8e3e2c0), and the worst mode change 38. Settling is set by the end of FAST, where VTUNE overshoots by about 1% on its way back, right on the settling band, so equivalent circuits of the 10 kHz range count 30 or 37 to 38 cycles at tt (`startup` on commits d49ce29 and c0ee501, which differ only in a device that is off at 10 kHz, and the CI run of 8e3e2c0; design failures). `noise_10k` reads 146.5 uV against 150 uV at ff_hot. The 1 kHz lock spreads over the mismatch samples with a standard deviation near 3.0% (1.7% at 10 kHz), so `cutoff_1k_mismatch` reads -4.15 to +4.28% and read +5.14% in the CI run of a802516, before the centring; a new draw of the samples can miss it. Outside the sign-off corners, `power_10k` reads 49.96 uW against 50 uW at ff, 1.9 V and 70 C with high passives, and `cutoff_10k` -4.34% at ff, 1.7 V and 70 C (`make crossings` on commit 0bc5bec).
 - **Lock drift over corners.** The error integrator's own offset grows by about 0.5 mV from tt to ff_hot, because its mirror diode and its pairs see unequal drain voltages, and it moves the lock about 2.5% lower at ff_hot in both ranges. The slower 1 kHz sense restore made that offset weigh the same in both ranges (it had cost 6.6% at 1 kHz).
 - **Start-up from the supply ramp.** At ss_cold the preset is still rising when the ramp ends (`startup_preset` 0.149 V). Settling from the ramp is within 40 cycles at every corner.
 - **Replica common mode.** The restore pair's unequal drain voltages leave 1 mV at the replica input at ss_cold, which its DC gain turns into 40 mV of output offset, and `replica_common_mode` reads 12.6% there. Cascodes on the pair met the row at every corner but widened the 1 kHz lock spread over mismatch, so they are not in. The detectors average OUTP and OUTN, so this moves the lock only in second order.
