@@ -20,12 +20,13 @@ Each block's shortest bench ran once, on the schematic, at the crossings of
 the operating ranges that the sign-off corners leave out, one ``signoff sim``
 a corner. The slow and cold crossing (ss, 0 C, 1.7 V) is the sign-off corner
 ``ss_cold`` itself, so CI covers it. Rows that read mismatch samples were not
-run here. Each row's verdict at a corner is the one that ``signoff sim``
+run here, and rows that set their own supply and temperature are left out of
+the table. Each row's verdict at a corner is the one that ``signoff sim``
 printed for it.
 
 """
 
-ROW_LINE = re.compile(r"^row (\w+), (.+?) on the \w+: .*?\((.+?)\) at \S+?(;.*)?$")
+ROW_LINE = re.compile(r"^row (\w+), (.+?) on the \w+: .*?\((.+?)\) at \S+?(?: \w+=[^\s;]+)*(;.*)?$")
 UNMEASURED_LINE = re.compile(r"^row (\w+), not measured: (.*)$")
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
@@ -104,7 +105,7 @@ def main():
     benches = args.benches.split(",")
     names = args.corners.split(",")
     rows = [name for name, spec in specs.items()
-            if spec["figure"].split(".")[0] in benches and "samples" not in spec]
+            if spec["figure"].split(".")[0] in benches and "samples" not in spec and "at" not in spec]
 
     verdicts, values, failures, unread = {}, {}, [], []
     for name in names:

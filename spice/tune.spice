@@ -207,17 +207,18 @@ XM110 ota_out_1 ota_mirror ota_out_2 VSS sky130_fd_pr__nfet_01v8_lvt W=41 L=20 a
 XM111 ota_out_2 ota_mirror ota_out_3 VSS sky130_fd_pr__nfet_01v8_lvt W=41 L=20 ad=11.89 as=11.89 pd=82.58 ps=82.58 $ mirror output, 3200 um2 for offset
 XM112 ota_out_3 ota_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=41 L=20 ad=11.89 as=11.89 pd=82.58 ps=82.58 $ mirror output, 3200 um2 for offset
 XC13 VTUNE VSS sky130_fd_pr__cap_mim_m3_1 W=102 L=102 $ integrating capacitor
-* Leaving FAST drops the mirror and tail gate voltages, and their charge would pull
-* VTUNE down by tens of mV. The rising fast_b returns the same charge.
-XC14 fast_b VTUNE sky130_fd_pr__cap_mim_m3_1 W=13 L=13 $ gear step compensation, 0.34 pF
+* Leaving FAST drops the mirror gate by n Vt ln(I_fast/I_track), and its charge pulls VTUNE
+* down while the mirror discharges over several cycles. The rising fast_b returns much of
+* it at once. A larger capacitor outruns that discharge and VTUNE rings at ss_cold.
+XC14 fast_b VTUNE sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ gear step compensation, 0.24 pF
 
 * GEAR BIAS
 XM113 gear_gate gear_gate VDD VDD sky130_fd_pr__pfet_01v8 W=4.76 L=20 ad=1.3804 as=1.3804 pd=10.1 ps=10.1 $ gear reference
 XM114 gear_gate RNG gear_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XM115 gear_a NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 nA, 10 kHz tracking
+XM115 gear_a NB VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 30 nA, 10 kHz tracking, quick enough where VTUNE locks high (ss, 70 C)
 XM116 gear_gate RNG gear_b1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM117 gear_b1 gear_fast gear_b2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XM118 gear_b2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 nA more, 10 kHz fast
+XM118 gear_b2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 50 nA more, 10 kHz fast
 XM119 gear_gate RNG_B gear_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM120 gear_c NB gear_c_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz tracking
 XM121 gear_c_1 NB gear_c_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz tracking
