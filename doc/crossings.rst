@@ -8,11 +8,12 @@ Each block's shortest bench ran once, on the schematic, at the crossings of
 the operating ranges that the sign-off corners leave out, one ``signoff sim``
 a corner. The slow and cold crossing (ss, 0 C, 1.7 V) is the sign-off corner
 ``ss_cold`` itself, so CI covers it. Rows that read mismatch samples were not
-run here. Each row's verdict at a corner is the one that ``signoff sim``
+run here, and rows that set their own supply and temperature are left out of
+the table. Each row's verdict at a corner is the one that ``signoff sim``
 printed for it.
 
 
-Run: make crossings at commit 0bc5bec.
+Run: make crossings at commit 390f6c8.
 
 .. list-table::
    :header-rows: 1
@@ -51,19 +52,19 @@ Run: make crossings at commit 0bc5bec.
      - -100.8
    * - ``replica_common_mode``
      - at most 0.5
-     - 2.226 (missed)
-     - 7.006 (missed)
-     - 0.1218
+     - 2.324 (missed)
+     - 7.474 (missed)
+     - 0.0869
    * - ``startup_preset``
      - at least 0.17, at most 0.23
-     - 0.2133
-     - 0.1454 (missed)
-     - 0.2235
+     - 0.2129
+     - 0.145 (missed)
+     - 0.2227
    * - ``reset_length``
      - at least 4, at most 6
-     - 5.684
-     - 5.533
-     - 5.43
+     - 5.693
+     - 5.516
+     - 5.427
    * - ``device_operating_points``
      - at most 0
      - 0
@@ -86,39 +87,39 @@ Run: make crossings at commit 0bc5bec.
      - 12
    * - ``function_10k_typical``
      - at least -2, at most 2
-     - -1.211
-     - -0.2456
-     - -0.2291
+     - -1.256
+     - -0.0778
+     - -0.12
    * - ``function_10k``
      - at least -2, at most 2
-     - -1.211
-     - -0.2456
-     - -0.2291
+     - -1.256
+     - -0.0778
+     - -0.12
    * - ``function_1k_typical``
      - at least -2, at most 2
-     - -1.323
-     - 0.0531
-     - -1.023
+     - -1.321
+     - 0.0425
+     - -1.053
    * - ``function_1k``
      - at least -2, at most 2
-     - -1.323
-     - 0.0531
-     - -1.023
+     - -1.321
+     - 0.0425
+     - -1.053
    * - ``cutoff_10k``
      - at least -5, at most 5
-     - -4.339
-     - -0.5477
-     - -0.7504
+     - -4.235
+     - -0.3297
+     - -0.528
    * - ``cutoff_1k``
      - at least -5, at most 5
-     - -2.776
-     - 1.769
-     - -2.022
+     - -2.781
+     - 1.772
+     - -2.036
    * - ``magnitude_10k``
      - at most 0.5
-     - 0.1989
-     - 0.0655
-     - 0.093
+     - 0.1985
+     - 0.0653
+     - 0.0921
    * - ``magnitude_1k``
      - at most 0.5
      - 0.204
@@ -126,9 +127,9 @@ Run: make crossings at commit 0bc5bec.
      - 0.0922
    * - ``group_delay_10k``
      - at most 5
-     - 0.9718
-     - 0.7468
-     - 0.999
+     - 0.9727
+     - 0.7489
+     - 0.9856
    * - ``group_delay_1k``
      - at most 5
      - 0.6205
@@ -137,28 +138,28 @@ Run: make crossings at commit 0bc5bec.
    * - ``noise_10k``
      - at most 150
      - 146.3
-     - 131
-     - 133.4
+     - 130.9
+     - 133.3
    * - ``power_10k``
      - at most 50
-     - 37.66
-     - 35
-     - 49.96
+     - 37.68
+     - 35.19
+     - 50.17 (missed)
    * - ``power_1k``
      - at most 50
-     - 36.44
-     - 34.09
-     - 49.47
+     - 36.46
+     - 34.1
+     - 49.46
    * - ``settle_10k``
      - at most 40
-     - 34
-     - 33
-     - 38
+     - 28
+     - 22
+     - 31
    * - ``settle_1k``
      - at most 40
-     - 31
+     - 32
      - 30
-     - 25
+     - 26
    * - ``phase_margin_regulation``
      - at least 55
      - 58.97 to 76.29
@@ -171,24 +172,24 @@ Run: make crossings at commit 0bc5bec.
      - 65.06 to 85.3
    * - ``startup_settle``
      - at most 40
-     - 34
-     - 36
-     - 38
+     - 29
+     - 29
+     - 31
    * - ``startup_common_mode``
      - at most 20
-     - 8.96
-     - 10.25
+     - 8.94
+     - 10.23
      - 7.35
    * - ``cmrr_10k`` (stretch)
      - at least 40
-     - 227.1
-     - 222.4
-     - 230.9
+     - 219.8
+     - 214.6
+     - 234.4
    * - ``cmrr_1k`` (stretch)
      - at least 40
-     - 245.7
-     - 230.3
-     - 214.1
+     - 242.1
+     - 239.5
+     - 226.2
 
 ``cm_loop`` has no row. Its run printed:
 
@@ -686,35 +687,35 @@ Run: make crossings at commit 0bc5bec.
    * - ``clk_a``
      - 0.06891
      - 0.0689
-     - 0.06892
+     - 0.06893
    * - ``clk_b``
-     - 0.07391
+     - 0.07392
      - 0.0739
      - 0.07393
    * - ``cm_share_pct``
-     - 1.753
-     - 3.803
-     - 4.945
+     - 1.75
+     - 3.806
+     - 4.944
    * - ``cmc``
-     - 4.718e-06
-     - -9.112e-06
-     - 1.544e-05
+     - 4.707e-06
+     - -9.12e-06
+     - 1.543e-05
    * - ``cms``
-     - -3.707e-06
-     - 7.631e-06
-     - -9.959e-06
+     - -3.705e-06
+     - 7.634e-06
+     - -9.957e-06
    * - ``cyc_avg``
      - 0.1883
      - 0.1742
      - 0.2048
    * - ``idd``
-     - -2.57e-06
+     - -2.571e-06
      - -2.366e-06
-     - -3.173e-06
+     - -3.172e-06
    * - ``idd_ua``
-     - 2.57
+     - 2.571
      - 2.366
-     - 3.173
+     - 3.172
    * - ``inc``
      - 0.0001743
      - 0.0001964
@@ -733,7 +734,7 @@ Run: make crossings at commit 0bc5bec.
      - -0.0002766
    * - ``ons``
      - 0.0001878
-     - 0.0002192
+     - 0.0002193
      - 0.000179
    * - ``opc``
      - 0.0002573
@@ -754,11 +755,11 @@ Run: make crossings at commit 0bc5bec.
    * - ``refclk_period_us``
      - 1000
      - 1000
-     - 1001
+     - 1000
    * - ``ripple_mv``
-     - 1.325
-     - 3.534
-     - 1.174
+     - 1.332
+     - 3.546
+     - 1.179
    * - ``settle_cycles``
      - 26
      - 27
@@ -779,9 +780,10 @@ Run: make crossings at commit 0bc5bec.
 Misses
 ------
 
-- ``replica_common_mode`` at ``ff_hot_low_supply``: 2.226 against at most 0.5 (missed)
-- ``replica_common_mode`` at ``ss_cold_passives_low``: 7.006 against at most 0.5 (missed)
-- ``startup_preset`` at ``ss_cold_passives_low``: 0.1454 against at least 0.17, at most 0.23 (missed)
+- ``replica_common_mode`` at ``ff_hot_low_supply``: 2.324 against at most 0.5 (missed)
+- ``replica_common_mode`` at ``ss_cold_passives_low``: 7.474 against at most 0.5 (missed)
+- ``startup_preset`` at ``ss_cold_passives_low``: 0.145 against at least 0.17, at most 0.23 (missed)
+- ``power_10k`` at ``ff_hot_passives_high``: 50.17 against at most 50 (missed)
 
 Runs that failed
 ----------------

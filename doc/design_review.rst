@@ -91,15 +91,12 @@ First review
        on the coupled nodes and 200 mV on C_rep and settles in 20 cycles
        (tune alone, tt, ideal sequencer). ``make mode-changes`` runs the
        whole filter at tt from EN at REF phases of 0, 90, 180 and 270
-       degrees (re-lock in 38, 30, 38 and 30 cycles), from the coupled nodes
-       displaced by +0.3 and -0.3 V (36 and 31), from 200 mV on C_rep (37),
+       degrees (re-lock in 25, 24, 24 and 24 cycles), from the coupled nodes
+       displaced by +0.3 and -0.3 V (24 and 25), from 200 mV on C_rep (25),
        from EN toggled off and on with the B nodes displaced by +/-0.3 V
-       (37 and 36) and across a RANGE change while tracking (29). It fails
+       (23 and 23) and across a RANGE change while tracking (30). It fails
        above 40 cycles or with a node B common mode more than 20 mV from VCM
-       at the end, and the worst was 4.6 mV (commit 0bc5bec, schematic). The
-       counts move by up to 8 cycles between equivalent circuits, because
-       the end of FAST overshoots onto the settling band (on commits 8e3e2c0
-       and 83d896c the worst case also took 38 cycles).
+       at the end, and the worst was 4.6 mV (commit 390f6c8, schematic).
        The EN toggle first latched biquad 2 (design failures), so RESET
        now clamps the filter nodes too.
    * - R9
@@ -452,19 +449,25 @@ from the schematic.
        ``filter_1k`` on commit 0bc5bec), both in sample 2, against 40 dB,
        missed (stretch)
    * - crossings of the operating ranges
-     - ``make crossings`` into ``doc/crossings.rst``, commit 0bc5bec
-     - No new miss. The misses are rows already open at a sign-off corner
-       (``replica_common_mode``, ``startup_preset``). The run on commit
-       47358be had missed ``regulation_gain_10k`` (99.1 at ff, 1.9 V, 70 C
+     - ``make crossings`` into ``doc/crossings.rst``, commit 390f6c8
+     - The misses are rows already open at a sign-off corner
+       (``replica_common_mode``, ``startup_preset``), and ``power_10k``,
+       which the specification holds at typical only, at 50.17 uW at ff,
+       1.9 V, 70 C with high passives (49.96 uW on commit 0bc5bec). The
+       run on commit 47358be had missed ``regulation_gain_10k`` (99.1 at ff, 1.9 V, 70 C
        with high passives), mended by putting half of the compensation
        capacitor in gate oxide (104.4 now), and ``sequencer_cells_range``
        (11 cycles), which was the bench's clock losing its edge
        breakpoints. The first crossing run, before the repairs above, also
        missed ``startup_settle`` (42 cycles) and ``function_1k`` (-2.01 dB
-       at ff, 1.7 V, 70 C). ``power_10k`` reads 49.96 uW at ff, 1.9 V, 70 C
-       with high passives.
+       at ff, 1.7 V, 70 C).
+   * - settling, slow transistors hot
+     - row ``settle_10k_slow_hot``, and ``filter_10k`` and ``filter_1k`` at
+       1.7/1.9 V and 0/70 C (commit 390f6c8)
+     - 41 cycles, 32 with the 30 nA tracking gear. Crossings settle in 20
+       to 32 (10 kHz) and 26 to 33 cycles (1 kHz).
    * - mode changes
-     - ``make mode-changes`` at tt, commit 0bc5bec (R8)
-     - Re-lock within 38 cycles in every case, node B within 4.6 mV of VCM.
+     - ``make mode-changes`` at tt, commit 390f6c8 (R8)
+     - Re-lock within 30 cycles in every case, node B within 4.6 mV of VCM.
        The first run found biquad 2 latched after EN was toggled, mended
        by the RESET clamp on the filter nodes (design failures).

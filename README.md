@@ -62,10 +62,10 @@ The stretch rows `cmrr_10k` and `cmrr_1k` read over 200 dB at every corner, whic
 
 Two runs lie outside CI, because they take long and judge cases that no row of the specification names:
 
-- `make mode-changes` runs the whole filter at tt from EN at four REF phases, from displaced coupled nodes, from 200 mV on C_rep, from EN toggled off and on, and across a RANGE change while tracking. It fails if VTUNE takes more than 40 cycles to re-lock or a node B common mode ends more than 20 mV from VCM. On commit 0bc5bec the worst case re-locked in 38 cycles and node B ended 4.6 mV from VCM (schematic); the design review gives each case.
-- `make crossings` runs each block's shortest bench once at the crossings of the operating ranges that the sign-off corners leave out (ff at 1.7 V, and the passives against the transistors), one `signoff sim` a corner, and writes `doc/crossings.rst` from what `signoff sim` printed. On commit 0bc5bec it took 13 minutes with four jobs. Its misses are rows that already miss at a sign-off corner (`replica_common_mode` at both ff and ss crossings, `startup_preset` at ss with low passives). The run on commit 47358be had also missed `regulation_gain_10k` (99.1 at ff, 1.9 V, 70 C with high passives, now 104.4 with half of the compensation capacitor in gate oxide) and `sequencer_cells_range` (a bench clock that lost its edge breakpoints; design failures).
+- `make mode-changes` runs the whole filter at tt from EN at four REF phases, from displaced coupled nodes, from 200 mV on C_rep, from EN toggled off and on, and across a RANGE change while tracking. It fails if VTUNE takes more than 40 cycles to re-lock or a node B common mode ends more than 20 mV from VCM. On commit 390f6c8 it took 19 minutes, the worst case (the RANGE change) re-locked in 30 cycles and node B ended 4.6 mV from VCM (schematic); the design review gives each case.
+- `make crossings` runs each block's shortest bench once at the crossings of the operating ranges that the sign-off corners leave out (ff at 1.7 V, and the passives against the transistors), one `signoff sim` a corner, and writes `doc/crossings.rst` from what `signoff sim` printed. On commit 390f6c8 it took 24 minutes with four jobs, beside the mode changes. Its misses are rows that already miss at a sign-off corner (`replica_common_mode` at both ff and ss crossings, `startup_preset` at ss with low passives), and `power_10k` at ff, 1.9 V, 70 C with high passives (below). The table leaves out `settle_10k_slow_hot`, which sets its own supply and temperature. The run on commit 47358be had also missed `regulation_gain_10k` (99.1 at ff, 1.9 V, 70 C with high passives, now 104.4 with half of the compensation capacitor in gate oxide) and `sequencer_cells_range` (a bench clock that lost its edge breakpoints; design failures).
 
-The response of the filter copy held at the VTUNE that each tt run ended on, and VTUNE from EN, which shows RESET with VTUNE at its preset, FAST for 12 cycles and then tracking (`make run` on commit 1aae7fa):
+The response of the filter copy held at the VTUNE that each tt run ended on, and VTUNE from EN, which shows RESET with VTUNE at its preset, FAST for 12 cycles and then tracking (`make run` on commit 390f6c8):
 
 ![Differential response against the prototype](doc/plots/response.png)
 
@@ -73,7 +73,7 @@ The response of the filter copy held at the VTUNE that each tt run ended on, and
 
 ![Output noise, 10 kHz range](doc/plots/noise.png)
 
-`make run` took 4.8 minutes on commit 1aae7fa for both ranges and the plots. Each whole-circuit transient runs the Icarus co-simulation of the sequencer in a thread of its own beside ngspice's one.
+`make run` took 10.6 minutes on commit 390f6c8 for both ranges and the plots, with nothing else running (4.8 minutes on commit 1aae7fa; the difference was not looked into). Each whole-circuit transient runs the Icarus co-simulation of the sequencer in a thread of its own beside ngspice's one.
 
 ## Known limits of this cut
 
@@ -103,7 +103,7 @@ The Verilog-A model (`model/`, compiled by `make model` with OpenVAF into `build
 
 ## Tuning
 
-At lock the replica integrator's output amplitude equals its input amplitude, so gm / (w_ref C_rep) = 2 with C_rep per side, and every filter capacitor is a fixed ratio of C_rep. The sequencer asserts RESET for 5 REF cycles after reset or a RANGE change (C_rep shorted, the tune block's coupled nodes and the filter's nodes clamped to VCM, VTUNE held at a 0.20 V preset), then FAST for 12 cycles, then tracks. RANGE switches nine more capacitor units into every filter node and into the replica. The replica's bank units are 12% larger than its main unit, because its fixed parasitics do not scale with the bank, so that VTUNE is about the same in both ranges.
+At lock the replica integrator's output amplitude equals its input amplitude, so gm / (w_ref C_rep) = 2 with C_rep per side, and every filter capacitor is a fixed ratio of C_rep. The sequencer asserts RESET for 5 REF cycles after reset or a RANGE change (C_rep shorted, the tune block's coupled nodes and the filter's nodes clamped to VCM, VTUNE held at a 0.20 V preset), then FAST for 12 cycles, then tracks. The error integrator's bias (its gear) is 80 nA in FAST and 30 nA while tracking in the 10 kHz range, and 8 nA and 2 nA in the 1 kHz range. RANGE switches nine more capacitor units into every filter node and into the replica. The replica's bank units are 12% larger than its main unit, because its fixed parasitics do not scale with the bank, so that VTUNE is about the same in both ranges.
 
 ## Blocks
 
@@ -128,7 +128,7 @@ The tools come with the machine: ngspice (with `d_cosim` and its Icarus library)
 
 Run every command from the project's root, where `PDK_ROOT` defaults to /opt/pdk and `FLOW_HOME` (the OpenROAD flow) to /opt/orfs/flow. The figures were made with ngspice 45, Yosys 0.69, Icarus Verilog 13.0, OpenROAD from the flow at /opt/orfs/flow, Python 3.11 and signoff 1.6c.
 
-Run the whole filter at the typical corner in both ranges, print its figures and write the plots into `doc/plots/` (about 5 minutes). `make run` exits non-zero while any row that it runs misses, after both ranges have run and the plots are written; each `signoff sim` ends with a line `Not a sign-off. Schematic of tarlin; runs in build/signoff/...`:
+Run the whole filter at the typical corner in both ranges, print its figures and write the plots into `doc/plots/` (about 10 minutes). `make run` exits non-zero while any row that it runs misses, after both ranges have run and the plots are written; each `signoff sim` ends with a line `Not a sign-off. Schematic of tarlin; runs in build/signoff/...`:
 
     make run
 
