@@ -413,41 +413,40 @@ from the schematic.
      - result
    * - THD after lock, with H2 to H5 and the REF spur apart
      - ``thd_10k`` at every corner and sample (C5, D7)
-     - -48.8 dB at worst at ss_cold and -45.9 dB in the worst sample (CI
-       run of commit a802516)
+     - -48.8 dB at worst at ss_cold and -47.0 dB in the worst sample (CI
+       run of commit d4fc2bf)
    * - noise at ff_hot at the settled VTUNE, split by device group
      - ``filter_10k`` (C6, D1, E2)
      - 146.5 uV at ff_hot, M1 41% and PMOS sources 39% (CI run of commit
-       a802516)
+       d4fc2bf)
    * - neutralisation that tracks
      - ``gm_ac`` (C7, D4)
      - ``cell_phase_lag`` 0.62 mrad at worst at ff_hot, 0.81 mrad at the
-       ff crossing with high passives (``make crossings`` on commit 0bc5bec)
+       ff crossing with high passives (``make crossings`` on commit 390f6c8)
    * - tuning over mismatch
      - ``tune_offset``, ``filter_10k`` and ``filter_1k`` over the samples
        (C4, D2)
-     - ``integrator_offset`` sigma 0.248 mV and cutoff -3.33 to +2.13%
-       (10 kHz) in the CI run of commit a802516; cutoff -4.15 to +4.28%
-       (1 kHz) from ``filter_1k`` on commit 0bc5bec
+     - ``integrator_offset`` sigma 0.258 mV, and cutoff -2.85 to +2.76%
+       (10 kHz) and -4.11 to +4.27% (1 kHz), in the CI run of commit
+       d4fc2bf
    * - 1 kHz lock over corners
      - scratch copies of ``tune_lock`` and ``tune_lock_1k`` with the error
        integrator made ideal, then ``filter_1k`` at every corner
      - The integrator's offset drift cost 5.6% of the 6.6% drop, doubled
        at 1 kHz by a slow sense restore (design failures). With the
        restore halved and the replica bank recentred, ``cutoff_1k`` reads
-       +0.54, +1.94 and -2.62% (``filter_1k`` on commit 0bc5bec).
+       +0.57, +1.91 and -2.64% (CI run of commit d4fc2bf).
    * - start-up from the supply ramp
      - ``startup`` at every corner (R7)
      - The error integrator's mirror started FAST below its operating
        point and VTUNE was kicked to 0.4 V. With the gear on from RESET in
-       the 10 kHz range, ``startup_settle`` reads 31, 30 and 34 cycles (CI
-       run of commit a802516; 38 at tt in that of 8e3e2c0).
+       the 10 kHz range, ``startup_settle`` reads 25, 32 and 29 cycles at
+       tt, ss_cold and ff_hot (CI run of commit d4fc2bf).
    * - CMRR over mismatch
      - ``filter_10k`` and ``filter_1k`` over the samples, stretch rows
        ``cmrr_10k_mismatch`` and ``cmrr_1k_mismatch``
-     - 37.3 dB (10 kHz, CI run of commit a802516) and 37.3 dB (1 kHz,
-       ``filter_1k`` on commit 0bc5bec), both in sample 2, against 40 dB,
-       missed (stretch)
+     - 37.2 dB (10 kHz) and 37.3 dB (1 kHz), both in sample 2, against
+       40 dB, missed (stretch), in the CI run of commit d4fc2bf
    * - crossings of the operating ranges
      - ``make crossings`` into ``doc/crossings.rst``, commit 390f6c8
      - The misses are rows already open at a sign-off corner

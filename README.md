@@ -17,48 +17,49 @@ Every block is hand-written SPICE on the PDK's nfet_01v8, nfet_01v8_lvt, pfet_01
 
 ## Results
 
-The figures below are from the schematic (no layout exists yet), from `signoff run signoff/tarlin.toml` in the clean-clone `.ci/run` of commit def06db (empty HOME, 8 cores), which ended SIGNOFF OPEN. The rows that it failed are exactly the `tarlin:spec` rows in `signoff/pending`, each with its reason. Later commits changed only comments and documents. Several met rows have thin margins (see the known limits below).
+The figures below are from the schematic (no layout exists yet), from `signoff run signoff/tarlin.toml` in the clean-clone `.ci/run` of commit d4fc2bf (empty HOME, 8 cores), which ended SIGNOFF OPEN. The rows that it failed are exactly the `tarlin:spec` rows in `signoff/pending`, each with its reason. Later commits changed only documents and the reasons in `signoff/pending`. Several met rows have thin margins (see the known limits below).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_10k | min -2 max 2 dB | -0.08 | 0.30 | -0.95 |
-| function_1k | min -2 max 2 dB | -0.25 | 0.18 | -1.26 |
-| cutoff_10k | min -5 max 5 % | -0.51 | 1.08 | -3.52 |
-| cutoff_1k | min -5 max 5 % | 0.54 | 1.94 | -2.62 |
-| cutoff_10k_mismatch | min -5 max 5 % | -3.32 (sample 10) to +2.13 (sample 1) | | |
-| cutoff_1k_mismatch | min -5 max 5 % | -4.15 (sample 10) to +4.28 (sample 1) | | |
-| magnitude_10k | max 0.5 dB | 0.088 | | |
+| function_10k | min -2 max 2 dB | 0.02 | 0.46 | -1.01 |
+| function_1k | min -2 max 2 dB | -0.25 | 0.18 | -1.27 |
+| cutoff_10k | min -5 max 5 % | 0.03 | 1.58 | -3.50 |
+| cutoff_1k | min -5 max 5 % | 0.57 | 1.91 | -2.64 |
+| cutoff_10k_mismatch | min -5 max 5 % | -2.85 (sample 10) to +2.76 (sample 1) | | |
+| cutoff_1k_mismatch | min -5 max 5 % | -4.11 (sample 10) to +4.27 (sample 1) | | |
+| magnitude_10k | max 0.5 dB | 0.087 | | |
 | magnitude_1k | max 0.5 dB | 0.088 | | |
-| group_delay_10k | max 5 % | 0.61 | 1.47 | 0.98 |
+| group_delay_10k | max 5 % | 0.58 | 1.44 | 0.98 |
 | group_delay_1k | max 5 % | 0.64 | 0.66 | 0.62 |
-| group_delay_10k_mismatch | max 5 % | 1.33 at worst (sample 4) | | |
+| group_delay_10k_mismatch | max 5 % | 1.31 at worst (sample 4) | | |
 | group_delay_1k_mismatch | max 5 % | 1.34 at worst (sample 4) | | |
-| noise_10k | max 150 uV | 130.5 | 119.0 | 146.5 |
-| power_10k | max 50 uW | 41.4 | | |
+| noise_10k | max 150 uV | 130.2 | 118.9 | 146.5 |
+| power_10k | max 50 uW | 41.6 | | |
 | power_1k | max 50 uW | 40.7 | | |
-| settle_10k | max 40 cycles | 38 | 28 | 34 |
-| settle_1k | max 40 cycles | 30 | 33 | 31 |
-| reset_length | min 4 max 6 cycles | 5.48 | 5.30 | 5.64 |
-| thd_10k | max -40 dB | -49.3 | -48.8 | -52.9 |
-| thd_10k_mismatch | max -40 dB | -45.9 at worst (sample 7) | | |
+| settle_10k | max 40 cycles | 25 | 30 | 28 |
+| settle_10k_slow_hot, ss with high passives at 70 C and 1.9 V | max 40 cycles | | 32 | |
+| settle_1k | max 40 cycles | 30 | 33 | 32 |
+| reset_length | min 4 max 6 cycles | 5.47 | 5.29 | 5.65 |
+| thd_10k | max -40 dB | -49.9 | -48.8 | -52.9 |
+| thd_10k_mismatch | max -40 dB | -47.0 at worst (sample 7) | | |
 | phase_margin_regulation | min 55 deg | 61.5 | 66.8 | 57.4 |
 | phase_margin_common_mode | min 55 deg | 61.9 | 58.5 | 64.1 |
 | regulation_gain_10k | min 100 | 128 | 137 | 112 |
 | cell_phase_lag | min -1 max 1 mrad | -0.04 | -0.42 | 0.62 |
-| replica_common_mode | max 0.5 % | 2.40 | 12.6 | 1.17 |
-| integrator_offset | max 0.4 mV | sigma 0.248 over 10 samples | | |
+| replica_common_mode | max 0.5 % | 2.56 | 13.3 | 1.12 |
+| integrator_offset | max 0.4 mV | sigma 0.258 over 10 samples | | |
 | buffer_linearity | max -60 dB | -89.8 | -75.1 | -100.8 |
-| startup_settle | max 40 cycles | 31 | 30 | 34 |
-| startup_common_mode | max 20 mV | 8.82 | 9.16 | 8.42 |
-| startup_preset | min 0.17 max 0.23 V | 0.177 | 0.149 | 0.213 |
-| model_cutoff | min -3 max 3 % | 1.50 | 0.03 | 4.23 |
-| model_cutoff_target | min -5 max 5 % | 0.97 | 1.14 | 0.25 |
+| startup_settle | max 40 cycles | 25 | 32 | 29 |
+| startup_common_mode | max 20 mV | 8.79 | 9.13 | 8.41 |
+| startup_preset | min 0.17 max 0.23 V | 0.177 | 0.149 | 0.212 |
+| model_cutoff | min -3 max 3 % | 1.13 | -0.35 | 4.02 |
+| model_cutoff_target | min -5 max 5 % | 0.99 | 1.16 | 0.27 |
 | device_operating_points | max 0 | 0 | 0 | 0 |
 | sequencer_cells_range, FAST after a RANGE change | min 11.5 max 12.5 cycles | 12 | 12 | 12 |
 
-An empty cell is a row that judges only tt. The margins are the worst of every loop at that corner. VTUNE ends at 0.199 V at tt in both ranges, and at 0.199 to 0.209 V over the corners and both ranges. At ff_hot the noise splits into M1 41%, PMOS sources 39%, regulation amplifier pair 10% and mirror 7%, and biquad 2 gives 61% of it. In that run the spec check took 16.6 minutes, the planted faults 2.6 minutes and the whole `.ci/run` 19.3 minutes, on 8 cores with the machine otherwise idle (28.6 minutes for the run of a802516 the hour before, also alone; the cause of the difference was not looked into). Its mismatch samples are new draws against runs before commit 4a494eb: the two pfets that it added to every gm cell shift the order of the kit's mismatch draws, so each sample after them draws anew (the 10 kHz spread went from -2.82 to +0.46% on commit 8e3e2c0 to -3.32 to +2.13%). The clean-clone run of a802516 on those new draws missed `cutoff_1k_mismatch` at +5.14% in sample 1, before commit 0bc5bec centred the 1 kHz lock (design failures).
+An empty cell is a row that judges only tt, except `settle_10k_slow_hot`, which runs the ss_cold models and passives at 70 C and 1.9 V. The margins are the worst of every loop at that corner. VTUNE ends at 0.200 V at tt in the 10 kHz range and 0.199 V in the 1 kHz range, and at 0.199 to 0.209 V over the corners and both ranges. At ff_hot the noise splits into M1 41%, PMOS sources 39%, regulation amplifier pair 10% and mirror 7%, and biquad 2 gives 61% of it. In that run the spec check took 39.8 minutes, the planted faults 4.0 minutes and the whole `.ci/run` 43.9 minutes, on 8 cores with the machine otherwise idle, against the 30 minutes that CI aims at. The clean-clone runs of def06db and a802516 took 19.3 and 28.6 minutes. After that CI run, `filter_10k` at tt took 6.7 minutes on the circuit of def06db and 7.1 minutes on that of d4fc2bf, run side by side on the idle machine, while the same bench at ss, 70 C and 1.9 V had taken 4.4 minutes earlier that day. So most of the difference is the machine's speed, whose cause was not looked into. The new row adds one whole-filter run, which started last. Its mismatch samples are new draws against runs before commit 4a494eb: the two pfets that it added to every gm cell shift the order of the kit's mismatch draws, so each sample after them draws anew (the 10 kHz spread went from -2.82 to +0.46% on commit 8e3e2c0 to -3.32 to +2.13%, and reads -2.85 to +2.76% with the 30 nA tracking gear). The clean-clone run of a802516 on those new draws missed `cutoff_1k_mismatch` at +5.14% in sample 1, before commit 0bc5bec centred the 1 kHz lock (design failures).
 
-The stretch rows `cmrr_10k` and `cmrr_1k` read over 200 dB at every corner, which only says that the schematic is symmetric. Over the 10 mismatch samples they read 37.3 dB (10 kHz) and 37.3 dB (1 kHz) at worst, both in sample 2, against 40 dB, so both stretch rows are missed. The stretch row `dynamic_range_10k` reads 60.3 to 61.5 dB on the model against 62 dB. Each whole-circuit bench also prints `cosim_reversals`, the count of "time reversal" lines from the Icarus shim of `d_cosim`, which appear when ngspice rejects a time point after the RTL has moved past it. They do no harm, because the RTL moves only at its clock and reset edges. Any other error line fails the run.
+The stretch rows `cmrr_10k` and `cmrr_1k` read over 200 dB at every corner, which only says that the schematic is symmetric. Over the 10 mismatch samples they read 37.2 dB (10 kHz) and 37.3 dB (1 kHz) at worst, both in sample 2, against 40 dB, so both stretch rows are missed. The stretch row `dynamic_range_10k` reads 60.3 to 61.5 dB on the model against 62 dB. Each whole-circuit bench also prints `cosim_reversals`, the count of "time reversal" lines from the Icarus shim of `d_cosim`, which appear when ngspice rejects a time point after the RTL has moved past it. They do no harm, because the RTL moves only at its clock and reset edges. Any other error line fails the run.
 
 Two runs lie outside CI, because they take long and judge cases that no row of the specification names:
 
@@ -77,11 +78,13 @@ The response of the filter copy held at the VTUNE that each tt run ended on, and
 
 ## Known limits of this cut
 
-- **Thin margins.** `settle_10k` reads 38 cycles against 40 at tt, `startup_settle` 31 there (38 in the CI run of 8e3e2c0), and the worst mode change 38. Settling is set by the end of FAST, where VTUNE overshoots by about 1% on its way back, right on the settling band, so equivalent circuits of the 10 kHz range count 30 or 37 to 38 cycles at tt (`startup` on commits d49ce29 and c0ee501, which differ only in a device that is off at 10 kHz, and the CI run of 8e3e2c0; design failures). `noise_10k` reads 146.5 uV against 150 uV at ff_hot. The 1 kHz lock spreads over the mismatch samples with a standard deviation near 3.0% (1.7% at 10 kHz), so `cutoff_1k_mismatch` reads -4.15 to +4.28% and read +5.14% in the CI run of a802516, before the centring; a new draw of the samples can miss it. Outside the sign-off corners, `power_10k` reads 49.96 uW against 50 uW at ff, 1.9 V and 70 C with high passives, and `cutoff_10k` -4.34% at ff, 1.7 V and 70 C (`make crossings` on commit 0bc5bec).
+- **Thin margins.** `noise_10k` reads 146.5 uV against 150 uV at ff_hot. The 1 kHz lock spreads over the mismatch samples with a standard deviation near 3.0% (1.7% at 10 kHz), so `cutoff_1k_mismatch` reads -4.11 to +4.27% and read +5.14% in the CI run of a802516, before the centring; a new draw of the samples can miss it. Outside the sign-off corners, `cutoff_10k` reads -4.24% at ff, 1.7 V and 70 C (`make crossings` on commit 390f6c8).
+- **Settling over the operating range.** VTUNE settles within 40 cycles of EN at every crossing of 1.7 and 1.9 V with 0 and 70 C at tt, ss_cold and ff_hot: in 20 to 32 cycles at 10 kHz and 26 to 33 at 1 kHz (`signoff sim ... filter_10k filter_1k --corner tt,ss_cold,ff_hot --at temp=0,70 --at vdd=1.7,1.9` on the circuit of commit 390f6c8, schematic). The slowest 10 kHz case is ss with high passives at 70 C and 1.9 V, where VTUNE locks highest (0.287 V) and the row `settle_10k_slow_hot` reads 32 cycles. It read 41 before the 10 kHz tracking gear went from 20 to 30 nA (design failures). At ss_cold the loop rings with a period of about 16 cycles after FAST.
+- **Power at the fast, hot crossing.** The specification holds power at typical, where `power_10k` reads 41.6 uW. At ff, 1.9 V and 70 C with high passives it reads 50.17 uW (`make crossings` on commit 390f6c8), above 50 uW. It read 49.96 uW before the 30 nA tracking gear, which also moved that crossing's lock 0.2% higher.
 - **Lock drift over corners.** The error integrator's own offset grows by about 0.5 mV from tt to ff_hot, because its mirror diode and its pairs see unequal drain voltages, and it moves the lock about 2.5% lower at ff_hot in both ranges. The slower 1 kHz sense restore made that offset weigh the same in both ranges (it had cost 6.6% at 1 kHz).
 - **Start-up from the supply ramp.** At ss_cold the preset is still rising when the ramp ends (`startup_preset` 0.149 V). Settling from the ramp is within 40 cycles at every corner.
-- **Replica common mode.** The restore pair's unequal drain voltages leave 1 mV at the replica input at ss_cold, which its DC gain turns into 40 mV of output offset, and `replica_common_mode` reads 12.6% there. Cascodes on the pair met the row at every corner but widened the 1 kHz lock spread over mismatch, so they are not in. The detectors average OUTP and OUTN, so this moves the lock only in second order.
-- **Model.** The model's lock-rule cutoff reads 4.2% above the transistors' at ff_hot, where their replica locks at a gain of 1.90 instead of 2.
+- **Replica common mode.** The restore pair's unequal drain voltages leave 1 mV at the replica input at ss_cold, which its DC gain turns into 40 mV of output offset, and `replica_common_mode` reads 13.3% there (12.6% with the 20 nA tracking gear, whose VTUNE ripple at f_ref was half as large). Cascodes on the pair met the row at every corner but widened the 1 kHz lock spread over mismatch, so they are not in. The detectors average OUTP and OUTN, so this moves the lock only in second order.
+- **Model.** The model's lock-rule cutoff reads 4.0% above the transistors' at ff_hot, where their replica locks at a gain of 1.90 instead of 2.
 - **Co-simulation.** ngspice lowercases the path of the compiled RTL in the `d_cosim` model, so the project must sit at a path without capital letters. A run whose log says that a file could not be opened fails.
 - **Not built yet:** READY's REF and VTUNE monitors, the sequencer's self-checking bench around the model, the layout of the first biquad, and the logic and layout faults. The design failures in `doc/design_failures.rst` give the attempts on every open row.
 
