@@ -22,7 +22,7 @@ module tarlin_tune(ref, vtune);
     parameter real v_slope = 5e-3 from (0:inf);
 
     // ERROR INTEGRATOR
-    parameter real g_error = 7.5e-8 from (0:inf);  // 10 kHz tracking gear, 30 nA
+    parameter real g_error = 7.5e-8 from (0:inf);  // scaled with the 10 kHz tracking gear, 30 nA against 20
     parameter real c_error = 10e-12 from (0:inf);
     parameter real error_gain = 1e4 from (1:inf);  // DC gain, so that the operating point exists
     parameter real v_preset = 0.2;

@@ -218,7 +218,7 @@ XM114 gear_gate RNG gear_a VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as
 XM115 gear_a NB VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 30 nA, 10 kHz tracking, quick enough where VTUNE locks high (ss, 70 C)
 XM116 gear_gate RNG gear_b1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM117 gear_b1 gear_fast gear_b2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XM118 gear_b2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 50 nA more, 10 kHz fast
+XM118 gear_b2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 50 nA more, 10 kHz fast, so FAST stays at 80 nA
 XM119 gear_gate RNG_B gear_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XM120 gear_c NB gear_c_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz tracking
 XM121 gear_c_1 NB gear_c_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 nA, 1 kHz tracking
