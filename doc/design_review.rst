@@ -453,18 +453,18 @@ from the schematic.
        (``replica_common_mode``, ``startup_preset``), and ``power_10k``,
        which the specification holds at typical only, at 50.17 uW at ff,
        1.9 V, 70 C with high passives (49.96 uW on commit 0bc5bec). The
-       run on commit 47358be had missed ``regulation_gain_10k`` (99.1 at ff, 1.9 V, 70 C
-       with high passives), mended by putting half of the compensation
+       run on commit 47358be had missed ``regulation_gain_10k`` (99.1 at
+       ff, 1.9 V, 70 C with high passives), mended by putting half of the compensation
        capacitor in gate oxide (104.4 now), and ``sequencer_cells_range``
        (11 cycles), which was the bench's clock losing its edge
        breakpoints. The first crossing run, before the repairs above, also
        missed ``startup_settle`` (42 cycles) and ``function_1k`` (-2.01 dB
        at ff, 1.7 V, 70 C).
    * - settling, slow transistors hot
-     - row ``settle_10k_slow_hot``, and ``filter_10k`` and ``filter_1k`` at
-       1.7/1.9 V and 0/70 C (commit 390f6c8)
-     - 41 cycles, 32 with the 30 nA tracking gear. Crossings settle in 20
-       to 32 (10 kHz) and 26 to 33 cycles (1 kHz).
+     - ``settle_10k_slow_hot``, ``filter_10k``, ``filter_1k`` at
+       1.7/1.9 V, 0/70 C, 390f6c8
+     - 41 cycles on 92311ac, 32 with a 30 nA gear. Crossings
+       settle in 20 to 32 (10 kHz) and 26 to 33 cycles (1 kHz).
    * - mode changes
      - ``make mode-changes`` at tt, commit 390f6c8 (R8)
      - Re-lock within 30 cycles in every case, node B within 4.6 mV of VCM.

@@ -79,11 +79,11 @@ The response of the filter copy held at the VTUNE that each tt run ended on, and
 ## Known limits of this cut
 
 - **Thin margins.** `noise_10k` reads 146.5 uV against 150 uV at ff_hot. The 1 kHz lock spreads over the mismatch samples with a standard deviation near 3.0% (1.7% at 10 kHz), so `cutoff_1k_mismatch` reads -4.11 to +4.27% and read +5.14% in the CI run of a802516, before the centring; a new draw of the samples can miss it. Outside the sign-off corners, `cutoff_10k` reads -4.24% at ff, 1.7 V and 70 C (`make crossings` on commit 390f6c8).
-- **Settling over the operating range.** VTUNE settles within 40 cycles of EN at every crossing of 1.7 and 1.9 V with 0 and 70 C at tt, ss_cold and ff_hot, in 20 to 32 cycles at 10 kHz and 26 to 33 at 1 kHz (`signoff sim ... filter_10k filter_1k --corner tt,ss_cold,ff_hot --at temp=0,70 --at vdd=1.7,1.9` on the circuit of commit 390f6c8, schematic). The slowest 10 kHz case is ss with high passives at 70 C and 1.9 V, where VTUNE locks highest (0.287 V) and the row `settle_10k_slow_hot` reads 32 cycles. It read 41 before the 10 kHz tracking gear went from 20 to 30 nA (design failures). At ss_cold the loop rings with a period of about 16 cycles after FAST.
-- **Power at the fast, hot crossing.** The specification holds power at typical, where `power_10k` reads 41.6 uW. At ff, 1.9 V and 70 C with high passives it reads 50.17 uW (`make crossings` on commit 390f6c8), above 50 uW. It read 49.96 uW before the 30 nA tracking gear, which also moved that crossing's lock 0.2% higher.
+- **Settling over the operating range.** VTUNE settles within 40 cycles of EN at every crossing of 1.7 and 1.9 V with 0 and 70 C at tt, ss_cold and ff_hot, in 20 to 32 cycles at 10 kHz and 26 to 33 at 1 kHz (`signoff sim ... filter_10k filter_1k --corner tt,ss_cold,ff_hot --at temp=0,70 --at vdd=1.7,1.9` on the circuit of commit 390f6c8, schematic). The slowest 10 kHz case is ss with high passives at 70 C and 1.9 V, where VTUNE locks highest (0.287 V) and the row `settle_10k_slow_hot` reads 32 cycles. It read 41 on commit 92311ac, before the 10 kHz tracking gear went from 20 to 30 nA (design failures). At ss_cold the loop rings with a period of about 16 cycles after FAST (`startup` at ss_cold on commit 390f6c8).
+- **Power at the fast, hot crossing.** The specification holds power at typical, where `power_10k` reads 41.6 uW. At ff, 1.9 V and 70 C with high passives it reads 50.17 uW (`make crossings` on commit 390f6c8), above 50 uW. It read 49.96 uW on commit 0bc5bec, before the 30 nA tracking gear, which also moved that crossing's phase cutoff from -0.75 to -0.53% (both `make crossings`).
 - **Lock drift over corners.** The error integrator's own offset grows by about 0.5 mV from tt to ff_hot, because its mirror diode and its pairs see unequal drain voltages, and it moves the lock about 2.5% lower at ff_hot in both ranges. The slower 1 kHz sense restore made that offset weigh the same in both ranges (it had cost 6.6% at 1 kHz).
 - **Start-up from the supply ramp.** At ss_cold the preset is still rising when the ramp ends (`startup_preset` 0.149 V). Settling from the ramp is within 40 cycles at every corner.
-- **Replica common mode.** The restore pair's unequal drain voltages leave 1 mV at the replica input at ss_cold, which its DC gain turns into 40 mV of output offset, and `replica_common_mode` reads 13.3% there (12.6% with the 20 nA tracking gear, whose VTUNE ripple at f_ref was half as large). Cascodes on the pair met the row at every corner but widened the 1 kHz lock spread over mismatch, so they are not in. The detectors average OUTP and OUTN, so this moves the lock only in second order.
+- **Replica common mode.** The restore pair's unequal drain voltages leave 1 mV at the replica input at ss_cold, which its DC gain turns into 40 mV of output offset, and `replica_common_mode` reads 13.3% there (12.6% with the 20 nA tracking gear in the CI run of def06db). The 30 nA gear doubles the VTUNE ripple at f_ref (`ripple_mv` 1.11 mV in `tune_lock` at ss_cold on commit 390f6c8, against 0.51 mV in a scratch copy of that deck with the circuit of def06db). Cascodes on the pair met the row at every corner but widened the 1 kHz lock spread over mismatch, so they are not in. The detectors average OUTP and OUTN, so this moves the lock only in second order.
 - **Model.** The model's lock-rule cutoff reads 4.0% above the transistors' at ff_hot, where their replica locks at a gain of 1.90 instead of 2.
 - **Co-simulation.** ngspice lowercases the path of the compiled RTL in the `d_cosim` model, so the project must sit at a path without capital letters. A run whose log says that a file could not be opened fails.
 - **Not built yet:** READY's REF and VTUNE monitors, the sequencer's self-checking bench around the model, the layout of the first biquad, and the logic and layout faults. The design failures in `doc/design_failures.rst` give the attempts on every open row.
