@@ -17,7 +17,7 @@ Every block is hand-written SPICE on the PDK's nfet_01v8, nfet_01v8_lvt, pfet_01
 
 ## Results
 
-The figures below are from the schematic (no layout exists yet), from `signoff run signoff/tarlin.toml` in the clean-clone `.ci/run` of commit d4fc2bf (empty HOME, 8 cores), which ended SIGNOFF OPEN. The rows that it failed are exactly the `tarlin:spec` rows in `signoff/pending`, each with its reason. Later commits changed only documents and the reasons in `signoff/pending`. Several met rows have thin margins (see the known limits below).
+The figures below are from the schematic (no layout exists yet), from `signoff run signoff/tarlin.toml` in the clean-clone `.ci/run` of commit d4fc2bf (empty HOME, 8 cores), which ended SIGNOFF OPEN. The rows that it failed are exactly the `tarlin:spec` rows in `signoff/pending`, each with its reason. Later commits changed only comments, documents and the reasons in `signoff/pending`. Several met rows have thin margins (see the known limits below).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
